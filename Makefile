@@ -1,0 +1,74 @@
+# ============================================================================
+# Makefile  Dahlix build, benches and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+NGSPICE ?= ngspice
+VLNGGEN ?= $(shell dirname $$(dirname $$(command -v $(NGSPICE))))/share/ngspice/scripts/vlnggen
+
+RTL       = rtl/dahlix_clock_gate.sv rtl/dahlix_ctrl.sv rtl/dahlix_cosim.sv
+COSIM_DIR = build/cosim
+COSIM     = $(COSIM_DIR)/dahlix_cosim.so
+CONFIGS   = $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all deps cosim run test pytest signoff pending tables lint clean
+
+all: cosim
+
+# ----------------------------------------------------------------------------
+# Controller model for d_cosim
+# ----------------------------------------------------------------------------
+
+# vlnggen compiles the objects but stops short of the shared library on this
+# ngspice, so the library is linked here from its objects.
+$(COSIM): $(RTL)
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && $(NGSPICE) -b $(VLNGGEN) -- --top-module dahlix_cosim \
+		$(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
+	cd $(COSIM_DIR) && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o \
+		_obj_dir/verilated_threads.o _obj_dir/Vlng__ALL.a -pthread -lpthread -o dahlix_cosim.so
+	test -s $(COSIM)
+
+cosim: $(COSIM)
+
+lint:
+	verilator --lint-only -Wall --top-module dahlix_cosim $(RTL)
+
+# ----------------------------------------------------------------------------
+# Main job: the staircase at the typical corner
+# ----------------------------------------------------------------------------
+
+run: cosim
+	signoff sim signoff/dahlix.toml staircase --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps cosim lint pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Device tables for sizing
+# ----------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) sizing/sweep_devices.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+***************************************************************************
+* dahlix_dut.spice  analog core with the co-simulated controller
+***************************************************************************
+
+* The deck defines the model dahlix_controller (d_cosim) and the parameter
+* vdd. Output delay and bridge delays are estimates for sky130_fd_sc_hd
+* until the flow gives its own: clock insertion 0.6 ns, clock to output
+* 0.4 ns, cmp into the first flop 0.05 ns.
+
+.subckt dahlix_dut avdd avss dvdd dvss iin iref clk rst_n pd valid
++ code7 code6 code5 code4 code3 code2 code1 code0
+
+Xcore avdd avss iin iref clk pd track boost b7 b6 b5 b4 b3 b2 b1 b0 cmp dahlix_core
+
+* ---------------------------------------------------------------------------
+* Into the logic
+* ---------------------------------------------------------------------------
+Aclk  [clk]          [clk_d]                   bridge_clock
+Ain   [rst_n pd cmp] [rst_n_d pd_d cmp_d]      bridge_in
+
+Actrl [cmp_d pd_d rst_n_d clk_d]
++     [u39 u38 u37 u36 u35 u34 u33 u32 u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19
++      valid_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++      boost_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d track_d]
++     dahlix_controller
+
+* ---------------------------------------------------------------------------
+* Out of the logic
+* ---------------------------------------------------------------------------
+Aout  [track_d boost_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d]
++     [track boost b7 b6 b5 b4 b3 b2 b1 b0] bridge_out
+Acode [valid_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++     [valid code7 code6 code5 code4 code3 code2 code1 code0] bridge_out
+
+.model bridge_clock adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.6n fall_delay=0.6n
+.model bridge_in    adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p  fall_delay=50p
+.model bridge_out   dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n
+
+.ends dahlix_dut

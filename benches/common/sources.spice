@@ -1,0 +1,33 @@
+***************************************************************************
+* sources.spice  supplies, clock, reset and reference of the benches
+***************************************************************************
+
+* The deck sets tclk, trelease (reset release) and pd_level, and drives the
+* input source node iin_src with its own current.
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdd}
+
+* ---------------------------------------------------------------------------
+* Clock and reset with real edges and source resistance
+* ---------------------------------------------------------------------------
+Vclk   clk_src 0 PULSE(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+Rclk   clk_src clk 100
+Vrst   rst_src 0 PWL(0 0 {trelease} 0 {trelease+0.5n} {vdd})
+Rrst   rst_src rst_n 1k
+
+* ---------------------------------------------------------------------------
+* 1 uA reference through its source impedance
+* ---------------------------------------------------------------------------
+Iref   0 iref 1u
+Rref   iref 0 100Meg
+Cref   iref 0 1p
+
+* ---------------------------------------------------------------------------
+* Sensor input: current source with 100 Mohm and 2 pF
+* ---------------------------------------------------------------------------
+Rin    iin 0 100Meg
+Cin    iin 0 2p
+
+Xdut avdd 0 dvdd 0 iin iref clk rst_n pd valid
++ code7 code6 code5 code4 code3 code2 code1 code0 dahlix_dut

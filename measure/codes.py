@@ -1,0 +1,100 @@
+# ============================================================================
+# codes.py  output codes and the figures made from them
+# ============================================================================
+
+import numpy as np
+
+LSB = 62.5e-9
+FULL_SCALE_CODES = 256
+CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
+
+
+class CodeError(Exception):
+    pass
+
+
+def logic_level(wave, vdd):
+    """1 above vdd/2, 0 below; a sample within 10 % of vdd of the middle is undecided."""
+    high = wave > 0.6 * vdd
+    low = wave < 0.4 * vdd
+    if np.any(~(high | low)):
+        return None
+    return high.astype(int)
+
+
+def stored_codes(waves, vdd):
+    """(time, code) of every frame that raised valid, read in the middle of the pulse."""
+    time = waves["time"]
+    valid = waves["valid"] > 0.5 * vdd
+    rises = np.flatnonzero(~valid[:-1] & valid[1:]) + 1
+    falls = np.flatnonzero(valid[:-1] & ~valid[1:]) + 1
+
+    result = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        middle = 0.5 * (time[rise] + time[later[0]])
+        index = np.searchsorted(time, middle)
+        bits = []
+        for name in CODE_BITS:
+            level = logic_level(waves[name][index:index + 1], vdd)
+            if level is None:
+                raise CodeError(f"{name} is between levels at {middle * 1e9:.1f} ns")
+            bits.append(int(level[0]))
+        code = int("".join(str(bit) for bit in bits), 2)
+        result.append((float(time[rise]), code))
+    return result
+
+
+def staircase_error(codes, levels):
+    """Largest code error in LSB after endpoint correction.
+
+    The line through the first and last (level, code) points is taken as the
+    converter's own transfer, and each code is mapped back through it.
+    """
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if codes.size != levels.size or codes.size < 3:
+        raise CodeError(f"{codes.size} codes for {levels.size} levels")
+    check_unclipped(codes)
+
+    slope = (codes[-1] - codes[0]) / (levels[-1] - levels[0])
+    if slope <= 0:
+        raise CodeError("the end codes do not rise")
+    corrected = levels[0] + (codes - codes[0]) / slope
+    return float(np.max(np.abs(corrected - levels)))
+
+
+def endpoint_errors(code_low, code_high, level_low, level_high):
+    """Offset at the low level and gain error over full scale, both in LSB."""
+    check_unclipped([code_low, code_high])
+    offset = code_low - level_low
+    slope = (code_high - code_low) / (level_high - level_low)
+    gain_error = (slope - 1.0) * FULL_SCALE_CODES
+    return float(offset), float(gain_error)
+
+
+def check_unclipped(codes):
+    """A code at either end of the range hides how far the converter is off."""
+    for code in codes:
+        if code <= 0 or code >= FULL_SCALE_CODES - 1:
+            raise CodeError(f"code {int(code)} is at the end of the range")
+
+
+def settled_time(codes, release, tolerance=1):
+    """Time from release to the first code after which every code stays within
+    tolerance of the settled code, taken as the median of the last three."""
+    if len(codes) < 4:
+        raise CodeError(f"{len(codes)} codes are too few to judge settling")
+    values = np.array([code for _, code in codes])
+    times = np.array([time for time, _ in codes])
+    settled = np.median(values[-3:])
+    inside = np.abs(values - settled) <= tolerance
+    if not inside[-1]:
+        raise CodeError("the last code is not settled")
+    outside = np.flatnonzero(~inside)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if times[first] <= release:
+        raise CodeError("a code was stored before the release")
+    return float(times[first] - release)

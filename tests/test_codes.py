@@ -1,0 +1,177 @@
+# ============================================================================
+# test_codes.py  code extraction and converter figures
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from measure import codes as figures
+from measure import report
+from measure.waves import WaveError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+LEVELS = [16 * step + 8 for step in range(16)]
+
+
+def case_codes(name):
+    return [code for _, code in report.bench_codes(CASES / name, VDD)]
+
+
+# ----------------------------------------------------------------------------
+# Reading bench output
+# ----------------------------------------------------------------------------
+
+def test_ideal_staircase_codes_are_read_back():
+    assert case_codes("staircase_ideal.txt") == LEVELS
+
+
+def test_bit_order_is_msb_first():
+    assert case_codes("bit_order.txt") == [1, 128, 1, 128]
+
+
+def test_garbled_file_fails():
+    with pytest.raises(WaveError):
+        read_wrdata(CASES / "garbled.txt", report.SIGNALS)
+
+
+def test_missing_file_fails():
+    with pytest.raises(WaveError):
+        read_wrdata(CASES / "no_such_file.txt", report.SIGNALS)
+
+
+def test_wrong_vector_count_fails():
+    with pytest.raises(WaveError):
+        read_wrdata(CASES / "staircase_ideal.txt", report.SIGNALS[:-1])
+
+
+def test_code_between_levels_fails():
+    waves = read_wrdata(CASES / "bit_order.txt", report.SIGNALS)
+    waves["code3"] = waves["code3"] * 0 + 0.5 * VDD
+    with pytest.raises(figures.CodeError):
+        figures.stored_codes(waves, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Staircase after endpoint correction
+# ----------------------------------------------------------------------------
+
+def test_ideal_staircase_has_no_error():
+    assert figures.staircase_error(LEVELS, LEVELS) == 0.0
+
+
+def test_gain_and_offset_are_removed_and_one_wrong_code_is_kept():
+    codes = case_codes("staircase_gain_offset.txt")
+    error = figures.staircase_error(codes, LEVELS)
+    # a code one high at gain 0.9 reads 1 / 0.9 LSB at the input, within rounding
+    assert 0.6 < error < 1.7
+
+
+def test_half_gain_doubles_a_code_error():
+    codes = [level // 2 for level in LEVELS]
+    codes[7] += 1
+    assert figures.staircase_error(codes, LEVELS) == pytest.approx(2.0, abs=0.05)
+
+
+def test_worst_error_is_found_in_both_orders():
+    first = list(LEVELS)
+    first[3] += 1
+    first[9] -= 2
+    second = list(LEVELS)
+    second[3] -= 2
+    second[9] += 1
+    assert figures.staircase_error(first, LEVELS) == pytest.approx(2.0)
+    assert figures.staircase_error(second, LEVELS) == pytest.approx(2.0)
+
+
+def test_falling_staircase_fails():
+    with pytest.raises(figures.CodeError):
+        figures.staircase_error(list(reversed(LEVELS)), LEVELS)
+
+
+def test_short_staircase_fails():
+    with pytest.raises(figures.CodeError):
+        figures.staircase_error(LEVELS[:2], LEVELS[:2])
+
+
+# ----------------------------------------------------------------------------
+# Offset and gain error
+# ----------------------------------------------------------------------------
+
+def test_endpoint_case_gives_offset_and_gain():
+    codes = case_codes("endpoints_offset_gain.txt")
+    offset, gain = figures.endpoint_errors(codes[1], codes[3], 8, 232)
+    assert offset == pytest.approx(3.0)
+    assert gain == pytest.approx((235 / 224 - 1) * 256)
+
+
+def test_endpoint_signs_follow_the_converter():
+    offset, gain = figures.endpoint_errors(5, 5 + 224 * 0.96, 8, 232)
+    assert offset == pytest.approx(-3.0)
+    assert gain == pytest.approx(-0.04 * 256)
+
+
+def test_clipped_endpoint_fails_either_end():
+    codes = case_codes("endpoints_clipped.txt")
+    with pytest.raises(figures.CodeError):
+        figures.endpoint_errors(codes[1], codes[3], 8, 232)
+    with pytest.raises(figures.CodeError):
+        figures.endpoint_errors(0, 230, 8, 232)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+
+def frames(values, start=1.0e-6, frame=0.5e-6):
+    return [(start + index * frame, value) for index, value in enumerate(values)]
+
+
+def test_wake_time_is_first_code_that_stays_settled():
+    stored = frames([100, 180, 191, 192, 192, 192])
+    assert figures.settled_time(stored, 0.2e-6) == pytest.approx(1.8e-6)
+
+
+def test_wake_time_waits_out_an_overshoot():
+    rising = frames([150, 191, 194, 192, 192, 192])
+    falling = frames([230, 193, 190, 192, 192, 192])
+    assert figures.settled_time(rising, 0.0) == pytest.approx(2.5e-6)
+    assert figures.settled_time(falling, 0.0) == pytest.approx(2.5e-6)
+
+
+def test_code_before_release_fails():
+    with pytest.raises(figures.CodeError):
+        figures.settled_time(frames([192] * 5), 2.0e-6)
+
+
+def test_unsettled_end_fails():
+    with pytest.raises(figures.CodeError):
+        figures.settled_time(frames([10, 20, 30, 40, 192]), 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Entry point
+# ----------------------------------------------------------------------------
+
+def test_report_prints_staircase_figures(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert report.main(["staircase", str(CASES / "staircase_ideal.txt")]) == 0
+    output = capsys.readouterr().out
+    assert "code_15 = 248" in output
+    assert "max_error_lsb = 0.0000" in output
+
+
+def test_report_fails_on_missing_file(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert report.main(["staircase", str(CASES / "no_such_file.txt")]) == 1
+
+
+def test_report_fails_without_supply(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert report.main(["staircase", str(CASES / "staircase_ideal.txt")]) == 2
+
+
+def test_report_fails_on_too_few_codes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert report.main(["staircase", str(CASES / "bit_order.txt")]) == 1
