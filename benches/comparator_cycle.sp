@@ -84,13 +84,11 @@ while k lt 20
   let k = k + 1
 end
 
-* The SR latch and buffer add their delay once, taken where cmp must toggle.
+* The SR latch and buffer add their delay once, taken in cycle 2, where cmp
+* falls whatever the offset.
 meas tran tside when sides=trip fall=1 from=125n
 meas tran tcmp when v(cmp)=$&half cross=1 from=125n
 let latch = tcmp - tside
-meas tran tside when sides=trip fall=1 from=175n
-meas tran tcmp when v(cmp)=$&half cross=1 from=175n
-let latch = max(latch, tcmp - tside)
 
 * ----------------------------------------------------------------------------
 * offset from the ramp

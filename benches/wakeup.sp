@@ -1,19 +1,22 @@
 * Dahlix wake-up from power-down at 12 uA
 
 .param tclk=50n
-.param lsb=62.5n
+.param boost_cycles=10 wait_cycles=10
+.param tframe={10*tclk}
 .param trelease={2.75*tclk}
-* pd falls at 1 us, between two clock edges; the post-processing takes the
-* release time from its argument, so both must change together.
-.param tpd=1.0u
-.param tstop={tpd + 3.8u}
+* Three frames give the settled code from the operating point, pd is then
+* high for 1 us and released between two clock edges. The post-processing
+* takes tsleep and twake from its arguments, so both must change together.
+.param tsleep=3.0u
+.param twake=4.0u
+.param tstop={twake + 4.0u}
 
 .model dahlix_controller d_cosim simulation="$ROOT/build/cosim/dahlix_cosim.so" delay=0.4n
 .include $ROOT/cells/dahlix_core.spice
 .include $ROOT/benches/common/dahlix_dut.spice
 .include $ROOT/benches/common/sources.spice
 
-Vpd pd_src 0 PWL(0 {vdd} {tpd} {vdd} {tpd+0.5n} 0)
+Vpd pd_src 0 PWL(0 0 {tsleep} 0 {tsleep+0.5n} {vdd} {twake} {vdd} {twake+0.5n} 0)
 Rpd pd_src pd 1k
 Iin 0 iin 12u
 

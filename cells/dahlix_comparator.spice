@@ -189,12 +189,12 @@ xgeqp2    neqp   d2     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 * clamp on isum
 * ----------------------------------------------------------------------------
 * After a rejected trial the clamp pulls isum back until the diode carries about
-* 0.95 I_b again, so the next trial starts near balance.
+* 0.85 I_b again, so the next trial starts near balance.
 xpkc      kp     isum   avdd   avdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copies (I_b + d)/2
-xnkd      kp     kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ small, kp follows the copy
-xnkm0     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sinks I_b + d
-xnkm1     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpkr      k      ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=7.6 l=2 ad=2.2 as=2.2 pd=15.8 ps=15.8  $ 0.95 I_b into k
+xnkd      kp     kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ small, kp follows the copy
+xnkm0     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sinks I_b + d
+xnkm1     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpkr      k      ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=6.8 l=2 ad=1.97 as=1.97 pd=14.2 ps=14.2  $ 0.85 I_b into k
 xnkk      k      k      avss   avss  sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ bounds k, damps the loop
 * The clamp works while clk is low and through the equalising pulse, and is held
 * off for the rest of clk high. Acting on a trial that is settling, it rings at

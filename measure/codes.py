@@ -82,19 +82,24 @@ def check_unclipped(codes):
             raise CodeError(f"code {int(code)} is at the end of the range")
 
 
-def settled_time(codes, release, tolerance=1):
+def wake_time(codes, sleep, release, tolerance=1):
     """Time from release to the first code after which every code stays within
-    tolerance of the settled code, taken as the median of the last three."""
-    if len(codes) < 4:
-        raise CodeError(f"{len(codes)} codes are too few to judge settling")
-    values = np.array([code for _, code in codes])
-    times = np.array([time for time, _ in codes])
-    settled = np.median(values[-3:])
-    inside = np.abs(values - settled) <= tolerance
+    tolerance of the code the converter gave before it was put to sleep."""
+    before = [code for time, code in codes if time < sleep]
+    after = [(time, code) for time, code in codes if time > release]
+    if len(before) < 2:
+        raise CodeError(f"{len(before)} codes before power-down, 2 needed for the reference")
+    if any(sleep <= time <= release for time, _ in codes):
+        raise CodeError("a code was stored during power-down")
+    if not after:
+        raise CodeError("no code was stored after the release")
+
+    reference = float(np.median(before))
+    inside = [abs(code - reference) <= tolerance for _, code in after]
     if not inside[-1]:
-        raise CodeError("the last code is not settled")
-    outside = np.flatnonzero(~inside)
-    first = 0 if outside.size == 0 else outside[-1] + 1
-    if times[first] <= release:
-        raise CodeError("a code was stored before the release")
-    return float(times[first] - release)
+        raise CodeError(f"not settled at the end of the run: last code {after[-1][1]}, "
+                        f"reference {reference:g}")
+    first = len(inside)
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    return float(after[first][0] - release)

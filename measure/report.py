@@ -41,10 +41,10 @@ def endpoints(path, vdd):
             f"gain_error_lsb = {gain_error:.4f}"]
 
 
-def wakeup(path, vdd, release):
+def wakeup(path, vdd, sleep, release):
     stored = bench_codes(path, vdd)
-    wake = code_figures.settled_time(stored, release)
-    return [f"settled_code = {stored[-1][1]}",
+    wake = code_figures.wake_time(stored, sleep, release)
+    return [f"reference_code = {stored[0][1]}",
             f"wake_us = {wake * 1e6:.4f}"]
 
 
@@ -53,7 +53,7 @@ BENCHES = {"staircase": staircase, "endpoints": endpoints, "wakeup": wakeup}
 
 def main(arguments):
     if len(arguments) < 2 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m measure.report {{{','.join(BENCHES)}}} FILE [RELEASE_S]",
+        print(f"usage: python3 -m measure.report {{{','.join(BENCHES)}}} FILE [SLEEP_S RELEASE_S]",
               file=sys.stderr)
         return 2
     bench, path = arguments[0], arguments[1]

@@ -13,8 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 BOTTOM_W = 4             # 80 um2 at 0.125 uA, gm/ID about 20
 BOTTOM_L = 20
-TOP_W = 32               # W/L 160 times the bottom, keeps it saturated
-TOP_L = 1
+TOP_W = 4                # W/L 40 times the bottom, small gate against pd kicks
+TOP_L = 0.5
 DIODE_UNITS = 8          # 1 uA
 MASTER_UNITS = 32        # 4 uA, 0.25 % sigma from iref to the master
 BOOST_UNITS = 64         # 8 uA

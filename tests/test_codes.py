@@ -124,30 +124,49 @@ def test_clipped_endpoint_fails_either_end():
 # Wake-up
 # ----------------------------------------------------------------------------
 
-def frames(values, start=1.0e-6, frame=0.5e-6):
-    return [(start + index * frame, value) for index, value in enumerate(values)]
+SLEEP, RELEASE = 2.2e-6, 3.2e-6
+
+
+def wake_codes(before, after):
+    """Codes stored every 0.5 us before sleep and from 0.3 us after release."""
+    stored = [(1.0e-6 + index * 0.5e-6, code) for index, code in enumerate(before)]
+    stored += [(RELEASE + 0.3e-6 + index * 0.5e-6, code) for index, code in enumerate(after)]
+    return stored
 
 
 def test_wake_time_is_first_code_that_stays_settled():
-    stored = frames([100, 180, 191, 192, 192, 192])
-    assert figures.settled_time(stored, 0.2e-6) == pytest.approx(1.8e-6)
+    stored = wake_codes([192, 192, 192], [100, 180, 191, 192, 193])
+    assert figures.wake_time(stored, SLEEP, RELEASE) == pytest.approx(1.3e-6)
 
 
-def test_wake_time_waits_out_an_overshoot():
-    rising = frames([150, 191, 194, 192, 192, 192])
-    falling = frames([230, 193, 190, 192, 192, 192])
-    assert figures.settled_time(rising, 0.0) == pytest.approx(2.5e-6)
-    assert figures.settled_time(falling, 0.0) == pytest.approx(2.5e-6)
+def test_wake_time_waits_out_an_overshoot_from_either_side():
+    rising = wake_codes([192, 192, 192], [150, 191, 194, 192, 192])
+    falling = wake_codes([192, 192, 192], [230, 193, 190, 192, 192])
+    assert figures.wake_time(rising, SLEEP, RELEASE) == pytest.approx(1.8e-6)
+    assert figures.wake_time(falling, SLEEP, RELEASE) == pytest.approx(1.8e-6)
 
 
-def test_code_before_release_fails():
+def test_wake_time_reference_comes_from_before_sleep():
+    stored = wake_codes([100, 100, 100], [60, 100, 100])
+    assert figures.wake_time(stored, SLEEP, RELEASE) == pytest.approx(0.8e-6)
+
+
+def test_code_stored_during_power_down_fails():
+    stored = wake_codes([192, 192, 192], [192, 192]) + [(2.6e-6, 192)]
     with pytest.raises(figures.CodeError):
-        figures.settled_time(frames([192] * 5), 2.0e-6)
+        figures.wake_time(sorted(stored), SLEEP, RELEASE)
 
 
 def test_unsettled_end_fails():
+    stored = wake_codes([192, 192, 192], [100, 150, 170, 185])
     with pytest.raises(figures.CodeError):
-        figures.settled_time(frames([10, 20, 30, 40, 192]), 0.0)
+        figures.wake_time(stored, SLEEP, RELEASE)
+
+
+def test_too_few_reference_codes_fail():
+    stored = wake_codes([192], [192, 192, 192])
+    with pytest.raises(figures.CodeError):
+        figures.wake_time(stored, SLEEP, RELEASE)
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,139 @@
+============================
+Dahlix design notes
+============================
+
+Each note below records a design failure met while the first converter was
+built, with its cause and the fix taken. Figures are from the schematic.
+
+1. Controller
+=============
+
+1.1 vlnggen left no shared library
+----------------------------------
+
+The stock vlnggen script compiled the Verilator objects but did not link the
+library for d_cosim, and a 19-bit output vector was read with no width
+(Verilator declares ports of 17 to 32 bits without a size). The Makefile
+links the library from vlnggen's objects, and the wrapper's output vector is
+40 bits wide.
+
+1.2 d_cosim vectors are most significant bit first
+--------------------------------------------------
+
+The first co-simulation held every output at zero, because the node lists
+were written least significant bit first. The first node of a d_cosim vector
+is its top bit, and the bench's node lists follow that order.
+
+1.3 Stored result copied after a wake-up
+----------------------------------------
+
+A store decision left over from a frame cut by pd would have been copied into
+code at the first gated edge after the wake-up. The store flag is now cleared
+by the clock enable, which changes only just after a free clock edge.
+
+2. Bias and ladder
+==================
+
+2.1 Switched cascode gates kicked the ladder
+--------------------------------------------
+
+Steering by switching the cascode gates dumped gate charge into the cascode
+line at every bit change (0.1 V, about 28 LSB at 25 ns). Steering moved to
+NMOS switches below fixed-gate cascodes, with an off-return diode that keeps
+the steering node near isum's level.
+
+2.2 Master diode without a cascode
+----------------------------------
+
+The master's drain sat at another voltage than the units', which gave about
+1.6 % gain error. The master is now cascoded at the same current density.
+
+2.3 Off-return diode starved bit 7
+----------------------------------
+
+A 4/0.5 off-return diode starved bit 7 at ss_cold (16 LSB kick). It was
+widened to 20/0.15.
+
+2.4 Leakage in power-down
+-------------------------
+
+Minimum-length drivers and switches drew 1.3 uA at ff_hot in power-down.
+Drivers were lengthened to 0.5 um and series switches to 1 um.
+
+2.5 Narrow-width effect in the bias ratios
+------------------------------------------
+
+Sinks of different widths gave 20 % ratio error, and fingered boost units
+tracked the master only within 3 % over corners. Every sink is now made of
+equal single-finger units.
+
+2.6 Boost kicked the reference node
+-----------------------------------
+
+Switching the boost sink on and off moved the charge of 64 units on the iref
+gate and lifted it by about 34 mV. After the reset release of the staircase
+testbench the ladder then ran 4 to 8 % weak for several microseconds (codes
+15 to 255 for levels 8 to 248). The boost units now conduct whenever pd is
+low and are steered between vgp and a dump diode, and the staircase at tt
+reads 8 to 250 (0.73 LSB after endpoint correction).
+
+3. Input mirror and track switch
+================================
+
+3.1 Tracking time constant
+--------------------------
+
+With a 4 uA pedestal the tracking time constant was about 33 ns, over the
+30 ns limit. The pedestal was raised to 6 uA (21.5 ns at tt, 26.2 ns at
+ff_hot).
+
+3.2 Pedestal pair moved with voltage
+------------------------------------
+
+The two pedestal sources differed by up to 1.2 LSB at ff_hot, because iin and
+isum sit at different voltages. Every pedestal branch is now a self-cascode
+(0.035 LSB or less).
+
+3.3 Held cascode gate floated at ss_cold
+----------------------------------------
+
+A pass gate feeding the held cascode's gate was off at ss_cold and the gate
+floated. The gate is tied to the cascode bias and the held branch is opened
+at isum in power-down.
+
+3.4 Track switch too small at ss_cold
+-------------------------------------
+
+A 1 um switch left -11.4 LSB after a 32 uA step at ss_cold. The switch is 2 um
+wide (0.23 LSB).
+
+3.5 False current in trapezoidal integration
+--------------------------------------------
+
+Block testbenches that held isum with an ideal source showed false currents of
+up to 2 uA after pd release under trapezoidal integration. Those testbenches
+use gear integration.
+
+4. Comparator
+=============
+
+4.1 Output inverters could not sense the latch
+----------------------------------------------
+
+vcm is about 0.75 V at ss_cold, above the switching point of a plain inverter
+with a 1.1 V PMOS threshold. The outputs now use detectors that copy the
+latch device, so their threshold follows vcm.
+
+4.2 Latch kept its state through reset at ss_cold
+-------------------------------------------------
+
+Body effect left the switches to vcm too weak. A switch from A to B was
+added and all three were widened.
+
+4.3 Clamp ratio and stability
+-----------------------------
+
+A 0.5 to 4 mirror ratio in the clamp was wrong by about five times through the
+narrow-width effect, and the clamp rang while a trial settled at ff_hot.
+The clamp uses equal-width devices and acts only while clk is low and during
+the equalising pulse.
