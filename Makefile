@@ -12,7 +12,7 @@ COSIM     = $(COSIM_DIR)/dahlix_cosim.so
 CONFIGS   = $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cosim run test pytest signoff pending tables lint clean
+.PHONY: all deps cosim run test pytest signoff pending tables lint review clean
 
 all: cosim
 
@@ -62,6 +62,28 @@ signoff: cosim
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Review runs: block testbenches at every corner and seeded mismatch runs
+# ----------------------------------------------------------------------------
+
+REVIEW_DIR     = build/review
+REVIEW_BENCHES = bias_dc ladder_dc mirror_dc track_step comparator_cycle
+CORNERS        = tt ss_cold ff_hot
+
+# Every run is logged with its exit status, so misses are recorded as well.
+review: cosim
+	@mkdir -p $(REVIEW_DIR)
+	@for bench in $(REVIEW_BENCHES); do for corner in $(CORNERS); do \
+		signoff sim review/blocks.toml $$bench --corner $$corner > $(REVIEW_DIR)/$$bench.$$corner.log 2>&1; \
+		echo "exit status $$?" >> $(REVIEW_DIR)/$$bench.$$corner.log; \
+		echo "$$bench $$corner: $$(head -n 1 $(REVIEW_DIR)/$$bench.$$corner.log)"; \
+	done; done
+	@for run in "comparator_cycle tt" "bias_dc tt" "ladder_dc ss_cold"; do set -- $$run; \
+		signoff sim review/blocks.toml $$1 --corner $$2 --samples 8 > $(REVIEW_DIR)/$$1.$$2.samples.log 2>&1; \
+		echo "exit status $$?" >> $(REVIEW_DIR)/$$1.$$2.samples.log; \
+		echo "$$1 $$2, 8 samples: $$(head -n 1 $(REVIEW_DIR)/$$1.$$2.samples.log)"; \
+	done
 
 # ----------------------------------------------------------------------------
 # Device tables for sizing

@@ -142,14 +142,14 @@ let correct = wrong eq 0
 let decision = (slowest + latch) * 1e9
 let active = -iactive * 1e6
 let asleep = -ipd * 1e9
-echo "cmp.offset_lsb = $&offset"
-echo "cmp.decision_ns = $&decision"
-echo "cmp.settle_lsb = $&settle"
-echo "cmp.settle_isum_lsb = $&drift"
-echo "cmp.correct = $&correct"
-echo "cmp.supply_ua = $&active"
-echo "cmp.pd_supply_na = $&asleep"
-echo "cmp.pd_cmp_v = $&pdlevel"
+echo "offset_lsb = $&offset"
+echo "decision_ns = $&decision"
+echo "settle_lsb = $&settle"
+echo "settle_isum_lsb = $&drift"
+echo "correct = $&correct"
+echo "supply_ua = $&active"
+echo "pd_supply_na = $&asleep"
+echo "pd_cmp_v = $&pdlevel"
 .endc
 
 .end

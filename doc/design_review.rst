@@ -6,11 +6,13 @@ Dahlix design review findings
 ========
 
 The plan was reviewed against the specification before any circuit was
-drawn. A second reading of the plan added five cases (S1 to S5). This page
-keeps each finding with its failing case, its fix, and the run that covers
-it. Figures are from the schematic at the corner named, and each names the
-bench or make target that produced it. A finding whose run is not made yet
-says so.
+drawn, and a second reading of the plan added five cases. This page keeps
+every finding with its failing case, its severity, the fix, and the test or
+run that covers it with its result. Every figure is from the schematic
+(transistors with estimated wire loads). Figures marked "signoff run" come
+from one ``signoff run signoff/dahlix.toml`` of the current netlists, and
+figures marked "make review" from the logs of ``make review`` in
+build/review. A finding whose run belongs to a part not built yet says so.
 
 2. Findings of the first review
 ===============================
@@ -19,7 +21,7 @@ The table below lists the findings of the first review.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 26 30
+   :widths: 5 24 7 28 36
 
    * - Id
      - Failing case
@@ -29,56 +31,171 @@ The table below lists the findings of the first review.
    * - R1
      - Comparator inputs carrying full scale cannot settle in 25 ns
      - fatal
-     - Held NMOS sink and PMOS ladder meet at isum, so the comparator
-       diode carries I_b plus the difference only
-     - RESULT_R1
+     - The held NMOS sink and the PMOS ladder meet at isum, so the
+       comparator's diode carries I_b plus the difference. An equalising
+       switch joins isum to the reference diode at the start of each reset.
+     - comparator_cycle (make review). isum against the reference node
+       0.23 LSB at 25 ns at tt and ff_hot, 1.6 LSB at ss_cold, where one
+       near-balance trial after rejections of 6 and 2 uA is decided wrong
+       (listed as comparator_ss_cold). Offset over 8 seeds at tt is
+       -0.75 to +0.62 LSB (sigma 0.60). The 8-seed run at ss_cold and
+       ff_hot is not made yet.
    * - R2
      - Tracking leaves part of the previous sample
      - serious
-     - I_p raised to 6 uA, C_gh near 0.5 pF, tracking time constant under
-       30 ns, endpoints converted twice with the low level first
-     - RESULT_R2
+     - Pedestal raised to 6 uA, about 0.5 pF on gh, tracking time constant
+       under 30 ns, endpoints converted twice with the low level first.
+     - track_step (make review). Time constant at zero input 21.5, 18.9
+       and 26.2 ns at tt, ss_cold and ff_hot. Residue after a full-scale
+       fall 0.29, 0.19 and 0.61 LSB, after a 32 uA fall 0.38, 0.26 and
+       0.90 LSB. The model's memory term comes with the model.
    * - R3
      - A truncating transfer puts every staircase level on a tie
      - serious
      - The isum sink exceeds the reference sink by half an LSB (33 against
-       32 units of I_b/32)
-     - RESULT_R3
+       32 units of I_b/32).
+     - staircase at tt (signoff run). The 8.0 LSB level gives code 8 at
+       tt, ss_cold and ff_hot. The model half of the test comes with the
+       model.
    * - R4
      - cmp sampled on the edge that resets the comparator
      - serious
-     - NAND SR latch holds cmp through reset, bridge delays set explicitly
-     - RESULT_R4
+     - A NAND SR latch holds cmp through reset. The bridges carry 0.6 ns of
+       clock insertion, 0.4 ns from clock to output and 50 ps on cmp,
+       estimates for sky130_fd_sc_hd until the flow gives its own.
+     - staircase at ff_hot with those delays (signoff run): 8 to 248,
+       1.00 LSB after endpoint correction. The flow's hold slack on cmp
+       comes with the flow.
    * - R5
      - Supply rows leave out dvdd
      - serious
-     - Supply benches must run the controller as transistors
-     - RESULT_R5
+     - The supply benches must run the controller's routed netlist on
+       dvdd.
+     - Not built yet. powerdown and active print avdd alone (0.17 uA at
+       ff_hot, 67.3 uA at tt), and both rows stay open (supply_dvdd).
    * - R6
      - The controller sees pd late or never
      - serious
      - pd sets both synchroniser stages and the frame state at once, a
-       spoiled frame stores nothing, reset leaves the controller asleep
-     - RESULT_R6
+       spoiled frame stores nothing, and reset leaves the controller
+       asleep.
+     - In the RTL. The logic bench cases and the 30 ns pd pulse on the
+       wakeup bench are not run yet (logic_bench, review_runs).
    * - R7
      - The ladder's gate line is too slow, slowest when hot
      - serious
-     - PMOS units near strong inversion, matched boost units with a
-       proportional boost current
-     - RESULT_R7
+     - PMOS units of 0.42 by 18 um near strong inversion, 64 master and 128
+       matched boost units, boost current twice the master's.
+     - ladder_dc (make review). MSB kick through the gate line 0.025,
+       0.063 and 0.054 LSB at tt, ss_cold and ff_hot. Unit mismatch at
+       ss_cold over 8 seeds gives weight7 sigma 0.27 LSB and full scale
+       sigma 0.17 %. The wake-up misses its limit at every corner (row
+       wakeup). The gate-line step at 125 C is not run yet.
    * - R8
-     - Gain budget missed injection and the bias chain
+     - The gain budget missed injection and the bias chain
      - serious
-     - Both terms budgeted, bias chain of stacked long units
-     - RESULT_R8
+     - Both terms budgeted, and the chain from iref to the master is made
+       of stacked long units.
+     - bias_dc over 8 seeds at tt (make review): master current 3.966 to
+       3.986 uA, sigma 0.17 %. track_step: injection gain -0.10 %, -0.06 %
+       and -0.07 %. endpoints (signoff run): gain error -3.4 to 4.6 LSB at
+       tt and -3.4 to 3.4 LSB at ff_hot, up to 21.7 LSB at ss_cold (row
+       gain_error open).
    * - R9
      - The CI run does not fit 200 core-minutes
      - serious
-     - Short endpoint bench, faults on short rows, one model build
-     - RESULT_R9
+     - Short endpoint bench, the fault aimed at the typical staircase, one
+       build of the controller model.
+     - One signoff run took 27 minutes on 8 cores and 138 core-minutes.
+       The README keeps the table of runs.
    * - R10
      - isum's swing reaches gh through the held device's gate-drain
        capacitance
      - serious
-     - Held output keeps a low-voltage cascode
-     - RESULT_R10
+     - The held output keeps a low-voltage cascode.
+     - The run with and without the cascode is not made yet
+       (review_runs).
+
+3. Smaller points of the first review
+=====================================
+
+The points below were taken into the plan without a failing case of their
+own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Point
+     - Where it stands
+   * - The 100 Mohm shunt takes 6 to 8 nA that varies with V(iin)
+     - In the testbenches. The model's input term comes with the model.
+   * - boost rises only after the synchroniser and the clock restart
+     - In the RTL (boost is the boosting state while the synchroniser is
+       awake).
+   * - The held-sample noise comes from .noise of the tracking loop
+     - Comes with the model.
+   * - Ratio errors of the comparator and mirror act on I_p and I_b
+     - Offset over 8 seeds is -5 to +2 LSB at tt, one sample outside the
+       limit (row offset open).
+   * - A bootstrapped track drive needs a following dummy drive
+     - Not built. The switch has -2 mV of overdrive at full scale at
+       ss_cold (switch_bootstrap).
+   * - Current drawn out of iin beyond I_p
+     - Comes with the datasheet.
+   * - At 30 MHz the fixed delays do not shrink
+     - staircase_fast (signoff run): 0.93 LSB at tt and ff_hot, code 255
+       at ss_cold.
+   * - The PMOS threshold is near 1.1 V at -40 C
+     - isum at balance is 0.45 V at ss_cold (ladder_dc).
+
+4. Cases of the second review
+=============================
+
+Five more cases came from a second reading of the plan. Each is given with
+where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Case
+     - Fix
+     - Test or run, and result
+   * - S1
+     - The gain row cannot fail on a high gain, because 248 LSB clips at
+       255
+     - The upper point is the 232 LSB level, the error is scaled to full
+       scale, and a code of 0 or 255 fails the measurement.
+     - tests/test_codes.py (clipped endpoints fail, gain sign in both
+       directions). endpoints (signoff run) reads +21.7 LSB at ss_cold,
+       which the old points would have clipped.
+   * - S2
+     - PMOS steering switches leave the ladder too little headroom at
+       ss_cold
+     - NMOS steering switches below fixed-gate PMOS cascodes, with an
+       off-return diode.
+     - ladder_dc (make review): full scale 15.938 uA at ss_cold, unit
+       source-drain 0.37 V and cascode 0.79 V at ss_cold.
+   * - S3
+     - After a rejected bit, isum recovers on I_b alone
+     - Equalising switch from isum to the reference node at the start of
+       each reset, and a clamp on isum.
+     - comparator_cycle: the 4 uA case with the MSB rejected decides b6
+       right at all three corners. A recovery case at ss_cold still fails
+       (comparator_ss_cold). The model's settling term comes with the
+       model.
+   * - S4
+     - Boost cannot settle the ladder's gate line within the wake-up
+       budget
+     - Open. The boost sink is now steered rather than switched, so boost
+       no longer moves the iref node.
+     - wakeup (signoff run): no corner settles within 4 us of the release.
+       The codes are 9 to 12 LSB low at the end at every corner.
+   * - S5
+     - pd at the store edge can leave a mixed code
+     - The store decision is registered one edge ahead of the copy, the
+       copy uses that registered enable, and the clock gate's enable
+       changes only just after a free edge.
+     - In the RTL. The logic bench case comes with the logic bench.
