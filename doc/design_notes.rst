@@ -137,3 +137,34 @@ A 0.5 to 4 mirror ratio in the clamp was wrong by about five times through the
 narrow-width effect, and the clamp rang while a trial settled at ff_hot.
 The clamp uses equal-width devices and acts only while clk is low and during
 the equalising pulse.
+
+5. Converter
+============
+
+5.1 Held output leaves saturation while tracking at ss_cold
+-----------------------------------------------------------
+
+The staircase at ss_cold reads 5 to 14 codes high from the 168 LSB level up,
+and 255 at 248 LSB. A probe run of that testbench showed why. While the
+switch is closed every ladder bit is off, so the comparator's diode carries
+the whole input and isum falls to 0.17 V at the top level (0.40 V at the
+lowest). The held output's cascode then has no headroom and the held
+device's drain sits at 0.14 V. When the track switch opens and isum returns
+to balance (0.42 V), that drain rises by 44 mV and moves gh by 2.7 mV
+through the device's gate-drain capacitance, which is about 14 LSB at full
+scale and grows with the signal. This is the coupling that the held
+cascode was meant to stop, and it returns because the cascode leaves
+saturation. A clamp that keeps isum up while the switch is closed is the
+likely fix. It is not built yet, so the row stays open.
+
+5.2 Wake-up from power-down
+---------------------------
+
+After pd is released the codes at 12 uA stay 8 to 10 LSB low for at least
+3.7 us at every corner. A bias and ladder run made before the sink units'
+cascode tops were shrunk showed the iref gate kicked by 42 to 68 mV when the
+bias sinks reconnect. That gate carries about 100 pF of matched sink units
+and recovers in a few microseconds. Shrinking the cascode tops from 32 by
+1 um to 4 by 0.5 um moved the first code after release closer (from 79 to
+133 at tt in a testbench that slept from the start), but not enough. The
+row stays open.

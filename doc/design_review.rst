@@ -191,8 +191,9 @@ where it stands.
        budget
      - Open. The boost sink is now steered rather than switched, so boost
        no longer moves the iref node.
-     - wakeup (signoff run): no corner settles within 4 us of the release.
-       The codes are 9 to 12 LSB low at the end at every corner.
+     - wakeup (signoff run): no corner settles within 4 us of the release,
+       so the bench prints its lower bound of 3.68 us. The last codes are
+       8 to 10 LSB low at every corner.
    * - S5
      - pd at the store edge can leave a mixed code
      - The store decision is registered one edge ahead of the copy, the

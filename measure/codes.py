@@ -13,6 +13,15 @@ class CodeError(Exception):
     pass
 
 
+class NotSettled(CodeError):
+    """The run ended before the codes settled; bound is a lower bound on the wake time."""
+
+    def __init__(self, message, bound, error):
+        super().__init__(message)
+        self.bound = bound
+        self.error = error
+
+
 def logic_level(wave, vdd):
     """1 above vdd/2, 0 below; a sample within 10 % of vdd of the middle is undecided."""
     high = wave > 0.6 * vdd
@@ -82,23 +91,31 @@ def check_unclipped(codes):
             raise CodeError(f"code {int(code)} is at the end of the range")
 
 
+def sleep_reference(codes, sleep):
+    """Median of the codes stored before power-down."""
+    before = [code for time, code in codes if time < sleep]
+    if len(before) < 2:
+        raise CodeError(f"{len(before)} codes before power-down, 2 needed for the reference")
+    return float(np.median(before))
+
+
 def wake_time(codes, sleep, release, tolerance=1):
     """Time from release to the first code after which every code stays within
     tolerance of the code the converter gave before it was put to sleep."""
-    before = [code for time, code in codes if time < sleep]
+    reference = sleep_reference(codes, sleep)
     after = [(time, code) for time, code in codes if time > release]
-    if len(before) < 2:
-        raise CodeError(f"{len(before)} codes before power-down, 2 needed for the reference")
     if any(sleep <= time <= release for time, _ in codes):
         raise CodeError("a code was stored during power-down")
     if not after:
         raise CodeError("no code was stored after the release")
 
-    reference = float(np.median(before))
     inside = [abs(code - reference) <= tolerance for _, code in after]
     if not inside[-1]:
-        raise CodeError(f"not settled at the end of the run: last code {after[-1][1]}, "
-                        f"reference {reference:g}")
+        # A settled code can only come after the last one stored, so the time
+        # to that code is a lower bound on the wake time.
+        last_time, last_code = after[-1]
+        raise NotSettled(f"not settled at the end of the run: last code {last_code}, "
+                         f"reference {reference:g}", last_time - release, last_code - reference)
     first = len(inside)
     while first > 0 and inside[first - 1]:
         first -= 1

@@ -24,7 +24,10 @@ def staircase(path, vdd):
                                      f"{len(STAIRCASE_LEVELS)} expected")
     values = [code for _, code in stored[:len(STAIRCASE_LEVELS)]]
     lines = [f"code_{index:02d} = {value}" for index, value in enumerate(values)]
-    error = code_figures.staircase_error(values, STAIRCASE_LEVELS)
+    try:
+        error = code_figures.staircase_error(values, STAIRCASE_LEVELS)
+    except code_figures.CodeError as failure:
+        raise code_figures.CodeError(f"{failure} (codes {values})") from failure
     lines.append(f"max_error_lsb = {error:.4f}")
     return lines
 
@@ -42,9 +45,15 @@ def endpoints(path, vdd):
 
 
 def wakeup(path, vdd, sleep, release):
+    """wake_us, or a lower bound on it with wake_settled = 0 when the run ends first."""
     stored = bench_codes(path, vdd)
-    wake = code_figures.wake_time(stored, sleep, release)
-    return [f"reference_code = {stored[0][1]}",
+    try:
+        wake, settled, error = code_figures.wake_time(stored, sleep, release), 1, 0.0
+    except code_figures.NotSettled as unsettled:
+        wake, settled, error = unsettled.bound, 0, unsettled.error
+    return [f"reference_code = {code_figures.sleep_reference(stored, sleep):g}",
+            f"wake_settled = {settled}",
+            f"end_error_lsb = {error:g}",
             f"wake_us = {wake * 1e6:.4f}"]
 
 

@@ -157,10 +157,28 @@ def test_code_stored_during_power_down_fails():
         figures.wake_time(sorted(stored), SLEEP, RELEASE)
 
 
-def test_unsettled_end_fails():
+def test_unsettled_end_gives_a_lower_bound():
     stored = wake_codes([192, 192, 192], [100, 150, 170, 185])
-    with pytest.raises(figures.CodeError):
+    with pytest.raises(figures.NotSettled) as unsettled:
         figures.wake_time(stored, SLEEP, RELEASE)
+    assert unsettled.value.bound == pytest.approx(1.8e-6)
+    assert unsettled.value.error == pytest.approx(-7)
+
+
+def test_report_prints_the_bound_and_flags_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "bench_codes",
+                        lambda path, vdd: wake_codes([192, 192, 192], [100, 150, 170, 185]))
+    lines = report.wakeup("unused", 1.8, SLEEP, RELEASE)
+    assert "wake_settled = 0" in lines
+    assert "wake_us = 1.8000" in lines
+
+
+def test_report_prints_a_settled_wake_time(monkeypatch):
+    monkeypatch.setattr(report, "bench_codes",
+                        lambda path, vdd: wake_codes([192, 192, 192], [100, 191, 192, 192]))
+    lines = report.wakeup("unused", 1.8, SLEEP, RELEASE)
+    assert "wake_settled = 1" in lines
+    assert "wake_us = 0.8000" in lines
 
 
 def test_too_few_reference_codes_fail():

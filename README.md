@@ -53,7 +53,7 @@ extracted layout.
 | staircase | 1.5 LSB | 0.60 | code 255 at 248 LSB | 1.00 | open |
 | offset, 8 samples | 4 LSB | -5 to 2 | -4 to 2 | -4 to 1 | open |
 | gain_error, 8 samples | 8 LSB | -3.4 to 4.6 | 3.4 to 21.7 | -3.4 to 3.4 | open |
-| wakeup | 2 us | over 4 | over 4 | over 4 | open |
+| wakeup | 2 us | at least 3.68 | at least 3.68 | at least 3.68 | open |
 | pd_current | 5 uA | | | 0.17 (avdd alone) | open until dvdd is included |
 | active_current | 200 uA | 67.3 (avdd alone) | | | open until dvdd is included |
 | input_loop_stability | 45 deg | 85.2 | 86.2 | 85.1 | met |
