@@ -2,10 +2,12 @@
 # ##############################################################################
 # bias_netlist.py  writes cells/dahlix_bias.spice
 # ##############################################################################
-import argparse
 import os
+import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cell_writer import write_cell  # noqa: E402
+
 
 # ==============================================================================
 # sizes
@@ -123,13 +125,5 @@ def netlist():
     return "\n".join(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="write the bias netlist")
-    parser.add_argument("--output", default=os.path.join(ROOT, "cells", "dahlix_bias.spice"))
-    args = parser.parse_args()
-    with open(args.output, "w") as handle:
-        handle.write(netlist())
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("dahlix_bias", netlist)

@@ -2,10 +2,12 @@
 # ##############################################################################
 # ladder_netlist.py  writes cells/dahlix_ladder.spice
 # ##############################################################################
-import argparse
 import os
+import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cell_writer import write_cell  # noqa: E402
+
 BITS = 8
 
 # ==============================================================================
@@ -154,13 +156,5 @@ def netlist():
     return "\n".join(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="write the ladder netlist")
-    parser.add_argument("--output", default=os.path.join(ROOT, "cells", "dahlix_ladder.spice"))
-    args = parser.parse_args()
-    with open(args.output, "w") as handle:
-        handle.write(netlist())
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("dahlix_ladder", netlist)
