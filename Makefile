@@ -71,18 +71,23 @@ REVIEW_DIR     = build/review
 REVIEW_BENCHES = bias_dc ladder_dc mirror_dc track_step comparator_cycle
 CORNERS        = tt ss_cold ff_hot
 
-# Every run is logged with its exit status, so misses are recorded as well.
+# One logged run: bench, corner, extra options, log suffix. Every run is
+# logged with its exit status, so misses are recorded as well.
+review_run = signoff sim review/blocks.toml $(1) --corner $(2) $(3) > $(REVIEW_DIR)/$(1).$(2)$(4).log 2>&1; \
+	echo "exit status $$?" >> $(REVIEW_DIR)/$(1).$(2)$(4).log; \
+	echo "$(1) $(2)$(4): $$(head -n 1 $(REVIEW_DIR)/$(1).$(2)$(4).log)"
+
 review: cosim
 	@mkdir -p $(REVIEW_DIR)
 	@for bench in $(REVIEW_BENCHES); do for corner in $(CORNERS); do \
-		signoff sim review/blocks.toml $$bench --corner $$corner > $(REVIEW_DIR)/$$bench.$$corner.log 2>&1; \
-		echo "exit status $$?" >> $(REVIEW_DIR)/$$bench.$$corner.log; \
-		echo "$$bench $$corner: $$(head -n 1 $(REVIEW_DIR)/$$bench.$$corner.log)"; \
+		$(call review_run,$$bench,$$corner,,); \
 	done; done
-	@for run in "comparator_cycle tt" "bias_dc tt" "ladder_dc ss_cold"; do set -- $$run; \
-		signoff sim review/blocks.toml $$1 --corner $$2 --samples 8 > $(REVIEW_DIR)/$$1.$$2.samples.log 2>&1; \
-		echo "exit status $$?" >> $(REVIEW_DIR)/$$1.$$2.samples.log; \
-		echo "$$1 $$2, 8 samples: $$(head -n 1 $(REVIEW_DIR)/$$1.$$2.samples.log)"; \
+	@for corner in ss_cold ff_hot; do \
+		$(call review_run,wakeup_pulse,$$corner,,); \
+	done
+	@for run in "comparator_cycle tt" "comparator_cycle ss_cold" "comparator_cycle ff_hot" \
+		"bias_dc tt" "ladder_dc ss_cold"; do set -- $$run; \
+		$(call review_run,$$1,$$2,--samples 8,.samples); \
 	done
 
 # ----------------------------------------------------------------------------

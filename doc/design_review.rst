@@ -37,9 +37,10 @@ The table below lists the findings of the first review.
      - comparator_cycle (make review). isum against the reference node
        0.23 LSB at 25 ns at tt and ff_hot, 1.6 LSB at ss_cold, where one
        near-balance trial after rejections of 6 and 2 uA is decided wrong
-       (listed as comparator_ss_cold). Offset over 8 seeds at tt is
-       -0.75 to +0.62 LSB (sigma 0.60). The 8-seed run at ss_cold and
-       ff_hot is not made yet.
+       (listed as comparator_ss_cold). Offset over 8 seeds is -0.75 to
+       +0.62 LSB at tt (sigma 0.60), -1.00 to +0.75 LSB at ss_cold
+       (sigma 0.80) and -0.50 to +0.50 LSB at ff_hot (sigma 0.46). At
+       ff_hot one seed takes up to 71 ns to decide, against 20 ns.
    * - R2
      - Tracking leaves part of the previous sample
      - serious
@@ -79,8 +80,10 @@ The table below lists the findings of the first review.
      - pd sets both synchroniser stages and the frame state at once, a
        spoiled frame stores nothing, and reset leaves the controller
        asleep.
-     - In the RTL. The logic bench cases and the 30 ns pd pulse on the
-       wakeup bench are not run yet (logic_bench, review_runs).
+     - wakeup_pulse (make review): after a 30 ns pd pulse the first code
+       within 1 LSB of the settled code comes 1.70 us after the pulse at
+       ss_cold and ff_hot. The logic bench cases are not run yet
+       (logic_bench).
    * - R7
      - The ladder's gate line is too slow, slowest when hot
      - serious
@@ -114,7 +117,10 @@ The table below lists the findings of the first review.
      - serious
      - The held output keeps a low-voltage cascode.
      - The run with and without the cascode is not made yet
-       (review_runs).
+       (review_runs). A probe of the staircase testbench at ss_cold, made
+       outside the make targets, shows the coupling once the cascode
+       leaves saturation during tracking: gh moves 2.7 mV (about 14 LSB)
+       at the top level (design notes, section 5.1).
 
 3. Smaller points of the first review
 =====================================

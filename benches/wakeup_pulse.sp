@@ -1,0 +1,15 @@
+* Dahlix wake-up after a 30 ns pd pulse at 12 uA
+
+* pd is high for 30 ns, shorter than a clock period.
+.param twake=3.03u
+
+.model dahlix_controller d_cosim simulation="$ROOT/build/cosim/dahlix_cosim.so" delay=0.4n
+.include $ROOT/benches/common/wakeup_body.spice
+
+.control
+set num_threads=1
+run
+linearize v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata wakeup.txt v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end
