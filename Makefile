@@ -82,8 +82,9 @@ review: cosim
 	@for bench in $(REVIEW_BENCHES); do for corner in $(CORNERS); do \
 		$(call review_run,$$bench,$$corner,,); \
 	done; done
-	@for corner in ss_cold ff_hot; do \
-		$(call review_run,wakeup_pulse,$$corner,,); \
+	@for run in "wakeup_pulse ss_cold" "wakeup_pulse ff_hot" "gate_line_step tt" \
+		"gate_line_step ff_hot"; do set -- $$run; \
+		$(call review_run,$$1,$$2,,); \
 	done
 	@for run in "comparator_cycle tt" "comparator_cycle ss_cold" "comparator_cycle ff_hot" \
 		"bias_dc tt" "ladder_dc ss_cold"; do set -- $$run; \

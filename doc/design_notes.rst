@@ -167,4 +167,9 @@ bias sinks reconnect. That gate carries about 100 pF of matched sink units
 and recovers in a few microseconds. Shrinking the cascode tops from 32 by
 1 um to 4 by 0.5 um moved the first code after release closer (from 79 to
 133 at tt in a testbench that slept from the start), but not enough. The
-row stays open.
+bias and ladder alone show the same at block level (gate_line_step). With
+every bit on, the ladder current is 87 LSB high 1 us after the release at tt
+and 172 LSB high at ff_hot, and it takes 15.6 and 16.9 us to come within
+1 LSB. This points to the master sink overshooting after the release and
+recovering with the iref gate's slow time constant, though the iref gate
+itself was not probed in that run. The row stays open.

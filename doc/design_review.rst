@@ -92,8 +92,11 @@ The table below lists the findings of the first review.
      - ladder_dc (make review). MSB kick through the gate line 0.025,
        0.063 and 0.054 LSB at tt, ss_cold and ff_hot. Unit mismatch at
        ss_cold over 8 seeds gives weight7 sigma 0.27 LSB and full scale
-       sigma 0.17 %. The wake-up misses its limit at every corner (row
-       wakeup). The gate-line step at 125 C is not run yet.
+       sigma 0.17 %. gate_line_step (make review), all bits on and pd
+       released with the controller's boost timing: the ladder runs 87 LSB
+       high 1 us after the release at tt and 172 LSB high at ff_hot
+       (125 C), and comes within 1 LSB of its final current only after
+       15.6 and 16.9 us. The wake-up row misses its limit at every corner.
    * - R8
      - The gain budget missed injection and the bias chain
      - serious

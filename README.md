@@ -80,8 +80,9 @@ Two commands do all the set-up:
 | `make run` | builds the controller model and converts the 16-level staircase at the typical corner, printing the codes |
 | `make test` | installs the Python packages, builds from source, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-Other targets are `make review` (block testbenches at every corner and the
-seeded mismatch runs of the design review, logged in build/review) and
+Other targets are `make review` (block testbenches at every corner, the
+30 ns pd pulse, the gate-line step and the seeded mismatch runs of the
+design review, logged in build/review) and
 `make tables` (the device tables under sizing/tables).
 
 Python packages come from PyPI (numpy, pytest). ngspice, Verilator, the
