@@ -77,13 +77,21 @@ review_run = signoff sim review/blocks.toml $(1) --corner $(2) $(3) > $(REVIEW_D
 	echo "exit status $$?" >> $(REVIEW_DIR)/$(1).$(2)$(4).log; \
 	echo "$(1) $(2)$(4): $$(head -n 1 $(REVIEW_DIR)/$(1).$(2)$(4).log)"
 
-review: cosim
+# The held-output run compares the mirror with a copy that has no held cascode.
+$(REVIEW_DIR)/dahlix_mirror_bare.spice: cells/dahlix_mirror.spice
+	@mkdir -p $(REVIEW_DIR)
+	sed -e 's/^.subckt dahlix_mirror /.subckt dahlix_mirror_bare /' \
+		-e 's/^.ends dahlix_mirror$$/.ends dahlix_mirror_bare/' \
+		-e 's/^xmh   drh /xmh   cdh /' -e '/^xch   cdh/d' $< > $@
+	grep -q '^xmh   cdh ' $@ && ! grep -q '^xch ' $@
+
+review: cosim $(REVIEW_DIR)/dahlix_mirror_bare.spice
 	@mkdir -p $(REVIEW_DIR)
 	@for bench in $(REVIEW_BENCHES); do for corner in $(CORNERS); do \
 		$(call review_run,$$bench,$$corner,,); \
 	done; done
 	@for run in "wakeup_pulse ss_cold" "wakeup_pulse ff_hot" "gate_line_step tt" \
-		"gate_line_step ff_hot"; do set -- $$run; \
+		"gate_line_step ff_hot" "held_coupling tt" "held_coupling ss_cold"; do set -- $$run; \
 		$(call review_run,$$1,$$2,,); \
 	done
 	@for run in "comparator_cycle tt" "comparator_cycle ss_cold" "comparator_cycle ff_hot" \

@@ -154,8 +154,11 @@ to balance (0.42 V), that drain rises by 44 mV and moves gh by 2.7 mV
 through the device's gate-drain capacitance, which is about 14 LSB at full
 scale and grows with the signal. This is the coupling that the held
 cascode was meant to stop, and it returns because the cascode leaves
-saturation. A clamp that keeps isum up while the switch is closed is the
-likely fix. It is not built yet, so the row stays open.
+saturation. The held_coupling testbench of make review isolates it: with
+16 uA tracked, the held current moves 1.2 LSB at tt (isum swings 0.30 V)
+but 24.2 LSB at ss_cold, where isum falls to 0.16 V. A clamp that keeps isum
+up while the switch is closed is the likely fix. It is not built yet, so the
+row stays open.
 
 5.2 Wake-up from power-down
 ---------------------------

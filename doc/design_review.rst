@@ -119,11 +119,12 @@ The table below lists the findings of the first review.
        capacitance
      - serious
      - The held output keeps a low-voltage cascode.
-     - The run with and without the cascode is not made yet
-       (review_runs). A probe of the staircase testbench at ss_cold, made
-       outside the make targets, shows the coupling once the cascode
-       leaves saturation during tracking: gh moves 2.7 mV (about 14 LSB)
-       at the top level (design notes, section 5.1).
+     - held_coupling (make review), 16 uA tracked with isum where the
+       comparator's diode holds it and then returned to balance: 1.2 LSB
+       with the cascode and 35.1 LSB without at tt (0.30 V swing). At
+       ss_cold isum falls to 0.16 V while tracking, the cascode leaves
+       saturation, and the error is 24.2 LSB with it and 62.8 LSB without.
+       This is the cause of the open ss_cold staircase and gain rows.
 
 3. Smaller points of the first review
 =====================================

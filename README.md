@@ -81,8 +81,9 @@ Two commands do all the set-up:
 | `make test` | installs the Python packages, builds from source, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 Other targets are `make review` (block testbenches at every corner, the
-30 ns pd pulse, the gate-line step and the seeded mismatch runs of the
-design review, logged in build/review) and
+30 ns pd pulse, the gate-line step, the held-output coupling with and
+without its cascode, and the seeded mismatch runs of the design review,
+logged in build/review) and
 `make tables` (the device tables under sizing/tables).
 
 Python packages come from PyPI (numpy, pytest). ngspice, Verilator, the
