@@ -31,6 +31,14 @@ A store decision left over from a frame cut by pd would have been copied into
 code at the first gated edge after the wake-up. The store flag is now cleared
 by the clock enable, which changes only just after a free clock edge.
 
+1.4 Output vector one node short
+--------------------------------
+
+The first converter run warned that d_cosim had 38 nodes for a 40-bit
+output, because the padding above valid was counted as 19 bits, not 21.
+The controller's outputs then landed two bits off. The testbench's node list
+now carries 21 padding nodes.
+
 2. Bias and ladder
 ==================
 
