@@ -36,7 +36,7 @@ by the clock enable, which changes only just after a free clock edge.
 
 The first converter run warned that d_cosim had 38 nodes for a 40-bit
 output, because the padding above valid was counted as 19 bits, not 21.
-The controller's outputs then landed two bits off. The testbench's node list
+The run was stopped there. The testbench's node list
 now carries 21 padding nodes.
 
 2. Bias and ladder
