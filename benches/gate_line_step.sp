@@ -2,7 +2,6 @@
 
 * pd falls at 1 us with every bit on. boost follows the controller's
 * sequence: it rises 3 clock cycles after the release and lasts 10 cycles.
-.param lsb=62.5n
 .param trelease=1.0u
 .param tboost={trelease + 150n}
 .param tboostend={tboost + 500n}
@@ -42,6 +41,7 @@ Xladder avdd 0 isum vgp ib_lcas pd boost bits bits bits bits bits bits bits bits
 .control
 set num_threads=1
 run
+* The times below follow trelease and tboostend, and 62.5e-9 is one LSB.
 meas tran final avg i(vmeas) from=19.5u to=20u
 meas tran at_boost_end find i(vmeas) at=1.65u
 meas tran at_1us find i(vmeas) at=2.0u

@@ -7,7 +7,6 @@
 * difference of held currents is the coupling. dahlix_mirror_bare is the
 * same cell with the held cascode removed, written by make review.
 .include $ROOT/build/review/dahlix_mirror_bare.spice
-.param lsb=62.5n
 
 vavdd  avdd  0 {vdd}
 vpd    pd    0 0
@@ -61,6 +60,7 @@ meas tran bare_swing find v(bare_swing_ua) at=440n
 meas tran bare_still find v(bare_still_ua) at=440n
 meas tran isum_tracking find v(trkv) at=100n
 meas tran isum_balance find v(bal) at=100n
+* Held currents are in uA, so one LSB is 0.0625.
 let coupling_cascode_lsb = (cas_swing - cas_still) / 0.0625
 let coupling_bare_lsb = (bare_swing - bare_still) / 0.0625
 let swing_v = isum_balance - isum_tracking
