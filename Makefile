@@ -12,9 +12,9 @@ COSIM     = $(COSIM_DIR)/dahlix_cosim.so
 CONFIGS   = $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cosim run test pytest signoff pending tables lint review clean
+.PHONY: all deps cosim layout run test pytest signoff pending tables lint review crossings clean
 
-all: cosim
+all: cosim layout
 
 # ----------------------------------------------------------------------------
 # Controller model for d_cosim
@@ -36,6 +36,17 @@ lint:
 	verilator --lint-only -Wall --top-module dahlix_cosim $(RTL)
 
 # ----------------------------------------------------------------------------
+# Drawn ladder
+# ----------------------------------------------------------------------------
+
+LADDER_GDS = build/gds/dahlix_ladder.gds
+
+$(LADDER_GDS): layout/dahlix_ladder.py cells/dahlix_ladder.spice
+	$(PYTHON) layout/dahlix_ladder.py --output $@
+
+layout: $(LADDER_GDS)
+
+# ----------------------------------------------------------------------------
 # Main job: the staircase at the typical corner
 # ----------------------------------------------------------------------------
 
@@ -49,12 +60,12 @@ run: cosim
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps cosim lint pytest signoff pending
+test: deps cosim layout lint pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
