@@ -25,12 +25,13 @@ csrc   iin 0 2p
 * ---------------------------------------------------------------------
 * Blocks and loop break
 * ---------------------------------------------------------------------
-* The loop is broken between iin and gd. The mirror's own tie between
-* them is opened below, and vinj (a short in DC) takes its place.
+* The loop is broken between iin and the follower's gate (xdut.fg). The
+* mirror's own tie between them is opened below, and vinj (a short in DC)
+* takes its place. The internal net is reached by its flattened name.
 xdut   avdd 0 iin gd gh isum pd ib_ped ib_mcas dahlix_mirror
 xtrack avdd 0 gd gh track dahlix_track_switch
-vinj   gd    iin   dc 0 ac 0
-iinj   0     gd    dc 0 ac 0
+vinj   xdut.fg iin   dc 0 ac 0
+iinj   0     xdut.fg dc 0 ac 0
 
 * ---------------------------------------------------------------------
 * isum held at balance
@@ -61,7 +62,7 @@ foreach microamps 0 4 8 16
   ac dec 40 1k 10g
 
   * Middlebrook combination of the two return ratios
-  let tv = -{$vplot}.v(iin) / {$vplot}.v(gd)
+  let tv = -{$vplot}.v(iin) / {$vplot}.v(xdut.fg)
   let ti = i(vinj) / (1 - i(vinj))
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let gain_db = db(loop)

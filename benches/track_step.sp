@@ -1,6 +1,6 @@
 dahlix_mirror and dahlix_track_switch tracking steps
 ************************************************************************
-* track_step.sp  injection and tracking residue over 20 frames
+* track_step.sp  injection, tracking residue and power-down recovery
 ************************************************************************
 .option num_threads=1 method=gear
 
@@ -10,11 +10,16 @@ dahlix_mirror and dahlix_track_switch tracking steps
 vavdd  avdd  0     {vdd}
 iped   ib_ped 0    1u
 imcas  0     ib_mcas 1u
-vpd    pdin  0     0
+* pd is high from 13 us to 14 us, with 12 uA at the input
+vpd    pdin  0     pwl(0 0 13000n 0 13001n {vdd} 14000n {vdd} 14001n 0)
 rpd    pdin  pd    1k
 
-* track is high for the first 100 ns of every 500 ns frame
-vclk   clk   0     pulse(0 {vdd} 100n 0.5n 0.5n 399.5n 500n)
+* track is high for the first 100 ns of every 500 ns frame. As in the
+* controller, the switch stays closed from pd's rise until the frame 1 us
+* after its release.
+vclk   tick  0     pulse(0 {vdd} 100n 0.5n 0.5n 399.5n 500n)
+vhold  hold  0     pwl(0 0 12999n 0 13000n {vdd} 14999n {vdd} 15000n 0)
+bclk   clk   0     v = min(v(tick), {vdd} - v(hold))
 xckp   track clk   avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckn   track clk   0    0    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -22,10 +27,12 @@ xckn   track clk   0    0    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 * Input source
 * ---------------------------------------------------------------------
 * Levels by frame: 0 0 8u 8u 16u 16u 0 0 0.5u 0.5u 1.5u 1.5u 0.5u 0.5u
-* 0 0 32u 32u 0 0, each set 10 ns after the previous sampling edge.
+* 0 0 32u 32u 0 0 15.5u 15.5u 16u 16u 12u..., each set 10 ns after the
+* previous sampling edge.
 iinput 0 iin pwl(0 0 610n 0 611n 8u 1610n 8u 1611n 16u 2610n 16u 2611n 0
 + 3610n 0 3611n 0.5u 4610n 0.5u 4611n 1.5u 5610n 1.5u 5611n 0.5u
-+ 6610n 0.5u 6611n 0 7610n 0 7611n 32u 8610n 32u 8611n 0)
++ 6610n 0.5u 6611n 0 7610n 0 7611n 32u 8610n 32u 8611n 0
++ 9610n 0 9611n 15.5u 10610n 15.5u 10611n 16u 11610n 16u 11611n 12u)
 rsrc   iin 0 100meg
 csrc   iin 0 2p
 
@@ -44,14 +51,23 @@ eisum  isum  0     vref 0 1
 
 .control
 set num_threads=1
-save i(eisum) v(gd)
-tran 1n 10u 0 0.5n
+save i(eisum) v(iin) v(gd) v(gh) v(xtrack.gate) @m.xtrack.xsw.msky130_fd_pr__nfet_01v8[vth]
+tran 1n 16u 0 0.5n
 
 * uniform 1 ns grid, so a sample at t ns is element t
 let held = -i(eisum)
 let track = v(gd)
-linearize held track
+let sample = v(gh)
+let input = v(iin)
+let drive = v(xtrack.gate) - v(gd) - @m.xtrack.xsw.msky130_fd_pr__nfet_01v8[vth]
+linearize held track sample drive input
 let lsb = 62.5e-9
+
+* power-down and release at 12 uA: iin's move in power-down, and the
+* first held sample after the release (frame 30, 1.1 us later) against
+* the next one
+let pd_shift = 1000 * (input[13950] - input[12950])
+let wake_error = (held[15450] - held[15950]) / lsb
 
 * tracked value just before each opening and held value late in the
 * frame, by frame number
@@ -73,10 +89,33 @@ let s17 = held[8950]
 let s18 = held[9450]
 let s19 = held[9950]
 
-* tracking time constant from the decay of gd after the 8 LSB fall to zero
-let final = track[7598]
-let early = track[7020] - final
-let late  = track[7050] - final
+* switch overdrive while tracking full scale
+let overdrive = 1000 * drive[2598]
+
+* Tracking time constants at zero and at full scale. gh starts at the
+* previous sample when the switch closes, 8 LSB away, and rings slightly,
+* so tau is the time its error takes to fall to 1/e, with the next frame's
+* tracked value as the final one.
+let final = sample[7598]
+let start = sample[7000] - final
+let index = 7000
+while abs(sample[index] - final) > abs(start) / exp(1)
+  let index = index + 1
+  if index > 7099
+    break
+  end
+end
+let tau = index - 7000
+let final = sample[11598]
+let start = sample[11000] - final
+let index = 11000
+while abs(sample[index] - final) > abs(start) / exp(1)
+  let index = index + 1
+  if index > 11099
+    break
+  end
+end
+let tau_fs = index - 11000
 
 let error_0  = (s1 - t1) / lsb
 let error_8  = (s3 - t3) / lsb
@@ -92,7 +131,6 @@ let rise_fs  = (s4 - s5) / lsb
 let rise_32  = (s16 - s17) / lsb
 let fall_fs  = (s6 - s7) / lsb
 let fall_32  = (s18 - s19) / lsb
-let tau      = 30 / ln(early / late)
 echo "error_lsb_at_0 = $&error_0"
 echo "error_lsb_at_8ua = $&error_8"
 echo "error_lsb_at_16ua = $&error_16"
@@ -104,6 +142,10 @@ echo "residue_8to16ua_rise_lsb = $&rise_fs"
 echo "residue_32ua_rise_lsb = $&rise_32"
 echo "residue_fs_fall_lsb = $&fall_fs"
 echo "residue_32ua_fall_lsb = $&fall_32"
-echo "tau_ns = $&tau"
+echo "overdrive_fs_mv = $&overdrive"
+echo "pd_iin_shift_mv = $&pd_shift"
+echo "wake_error_lsb = $&wake_error"
+echo "tau_zero_ns = $&tau"
+echo "tau_fs_ns = $&tau_fs"
 .endc
 .end

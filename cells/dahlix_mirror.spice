@@ -1,5 +1,5 @@
 ************************************************************************
-* dahlix_mirror.spice  wide-swing input mirror and held output
+* dahlix_mirror.spice  regulated input mirror and held output
 ************************************************************************
 
 .subckt dahlix_mirror avdd avss iin gd gh isum pd ib_ped ib_mcas
@@ -49,23 +49,49 @@ xpgnd ib_ped pd     avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xct   ib_mcas ib_mcas stack avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode at 1/5 current density
 xcb   stack   ib_mcas foot  avss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.25 V on the mirror drains
 xcf   foot    pdb     avss  avss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ few mV in the stack
-xcu   ib_mcas pdb     avdd  avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, it leaks into ib_mcas
+xcd   ib_mcas pd      avss  avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, it leaks from ib_mcas
 
 * ---------------------------------------------------------------------
 * Input side
 * ---------------------------------------------------------------------
-rtie  iin   gd      sky130_fd_pr__res_generic_m1 w=1 l=2 $ metal tie, joins the two ports
+* Four units in each mirror device, so the pair can be drawn in common
+* centroid with the held side.
 xci   iin   ib_mcas drin avss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.1 V saturation at 38 uA
-xmi   drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/ID 20 at I_p for the tracking pole
+xmi1  drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 192 um2 a side for the ratio, W/L 21 for weak inversion
+xmi2  drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmi3  drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmi4  drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---------------------------------------------------------------------
+* Diode regulation
+* ---------------------------------------------------------------------
+* The follower drives gd from iin, so C_gh and the mirror gates hang on
+* its output and not on iin. It sits with the track switch in one p-well
+* inside a deep n-well on avdd, body on gd, because a grounded body would
+* put iin above avdd at ss_cold.
+rtie  iin   fg      sky130_fd_pr__res_generic_m1 w=1 l=2 $ metal tie, the loop bench opens it
+xfol  fold  fg      gd   gd   sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ near weak inversion, low VGS for the iin headroom
+xfsw  fold  pd      avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a few mV at 30 uA
+xfsk  gd    ib_mcas fsrc avss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 25 to 28 uA from the 1 uA line over the three corners
+xfft  fsrc  pdb     avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ few mV at 30 uA
+
+* In power-down the cascodes are off and these switches make the follower
+* a diode in series with a diode-connected input device, so the input
+* current still flows to avss and iin stays near its working voltage.
+xpfd  iin   pdb     fold avdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS, fold sits too high for an NMOS at ss_cold
+xpgd  gd    pd      drin avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for leakage at 125 C
 
 * ---------------------------------------------------------------------
 * Held output
 * ---------------------------------------------------------------------
-* ib_mcas rises to avdd in power-down, so the held branch is opened at
-* isum instead of at the cascode gate.
-xmh   drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ equal to the input device
+* The held branch is opened at isum as well as at the cascode gate, so
+* isum sees no held device in power-down.
+xmh1  drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to the input device
+xmh2  drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmh3  drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmh4  drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xch   cdh   ib_mcas drh  avss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ equal to the input cascode
 xhs   isum  pdb     cdh  avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 mV drop at 38 uA
-xcgh  gh    avss    sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, 0.5 pF on gh with the gate
+xcgh  gh    avss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, near 2.9 pF on gh with the held gates
 
 .ends dahlix_mirror

@@ -19,7 +19,9 @@ xi3n dgate  gate   avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.
 * ---------------------------------------------------------------------
 * Switch and dummy
 * ---------------------------------------------------------------------
-xsw  gd gate  gh avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdm  gh dgate gh avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half width
+* Both devices sit in the follower's p-well inside a deep n-well, body on
+* gd, so the switch loses no threshold to body effect at full scale.
+xsw  gd gate  gh gd   sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.5 for the threshold at ss_cold, W 1 keeps C_gh partly off the loop
+xdm  gh dgate gh gd   sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half width
 
 .ends dahlix_track_switch

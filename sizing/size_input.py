@@ -1,5 +1,5 @@
 # ##############################################################################
-# size_input.py  first-cut sizes of the input mirror and track switch
+# size_input.py  first-cut sizes of the regulated input path
 # ##############################################################################
 import math
 import os
@@ -18,78 +18,100 @@ KELVIN = {"tt": 300.15, "ss_cold": 233.15, "ff_hot": 398.15}
 # ==============================================================================
 LSB = 62.5e-9
 FULL_SCALE = 16e-6
+SINE_RMS = 9.46e-6              # input rms of a -1 dBFS sine about mid-scale
 SOURCE_CAP = 2e-12
-HELD_CAP = 0.5e-12
+IIN_EXTRA_CAP = 0.2e-12         # cascode drain, pedestal switch, follower gate, wire
 TAU_LIMIT = 30e-9
-MIRROR_RATIO_SIGMA = 0.5e-2
-MIRROR_OFFSET_LSB = 0.3
-PEDESTAL_PAIR_LSB = 0.3
+GAIN_SIGMA_LSB = 2.0
+OFFSET_SIGMA_LSB = 1.0
 NOISE_LSB = 0.2
-PEDESTAL_UNIT = 1e-6            # the current that dahlix_bias sinks from ib_ped
-LINE_SETTLE = 1.0e-6            # wake-up share of the pedestal gate line
+FOLLOWER_LIMIT = 30e-6
+OVERDRIVE_MIN = 0.15
+PEDESTAL_HEADROOM = 0.2         # pedestal self-cascode and its pd switch at 6 uA
+CHANNEL_GAMMA = 0.7
 
 # ==============================================================================
-# Mirror devices
+# Devices
 # ==============================================================================
-MIRROR_LENGTH = 2.0
-MIRROR_WIDTHS = (20.0, 30.0, 40.0, 60.0, 80.0)
-PEDESTAL_COUNTS = (4, 5, 6, 7, 8)
-WIRE_CAP = 0.05e-12
+PEDESTAL = 6e-6
+MIRROR_LENGTH = 4.0             # nearest swept length to the drawn 3 um
+MIRROR_WIDTH = 64.0             # four units of 16 um
+MIRROR_AREA = 4 * 16.0 * 3.0
+FOLLOWER = (80.0, 0.5)
+FOLLOWER_CURRENT = 27e-6
+HELD_CAP = 2.9e-12              # MIM plus the held gates, from .noise of the switch
+SWITCH_LENGTHS = (0.15, 0.5, 1.0)
 
 
-def tracking_tau(corner, pedestal, width):
-    """Time constant of iin and gd at zero input, switch closed."""
-    point = gmid.at_current("nfet_01v8", corner, MIRROR_LENGTH, pedestal / width)
-    gate = point["cgg_per_um"] * width
-    held = max(HELD_CAP, gate)
-    transconductance = point["gm_id"] * pedestal
-    return (SOURCE_CAP + gate + held + WIRE_CAP) / transconductance, point
+def mirror_point(corner, current):
+    return gmid.at_current("nfet_01v8", corner, MIRROR_LENGTH, current / MIRROR_WIDTH)
 
 
-def choose_mirror():
-    """Largest device whose gate stays inside C_gh, then the smallest pedestal that meets tau."""
-    width = max(w for w in MIRROR_WIDTHS
-                if gmid.at_current("nfet_01v8", "tt", MIRROR_LENGTH, 1e-7)["cgg_per_um"] * w
-                <= 0.8 * HELD_CAP)
-    for count in PEDESTAL_COUNTS:
-        pedestal = count * PEDESTAL_UNIT
-        if max(tracking_tau(corner, pedestal, width)[0] for corner in CORNERS) <= TAU_LIMIT:
-            return count, width
-    raise SystemExit("no pedestal in the list meets the tracking time constant")
+def gate_cap(corner):
+    point = mirror_point(corner, PEDESTAL)
+    return point["cgg_per_um"] * MIRROR_WIDTH * 3.0 / MIRROR_LENGTH
 
 
 # ==============================================================================
-# Pedestal units
+# Loop
 # ==============================================================================
-PEDESTAL_GEOMETRIES = ((2.0, 2.0), (4.0, 4.0), (8.0, 8.0))
+# The follower has a gain near one, so the loop is the integrator at iin
+# (g_m of the input device over C_src) and the follower's pole at gd. C_gh
+# is lumped onto gd, although the switch partly hides it, so the margin
+# printed here is a lower bound.
+
+def crossover(corner, current):
+    point = mirror_point(corner, current + PEDESTAL)
+    return point["gm_id"] * (current + PEDESTAL) / (SOURCE_CAP + IIN_EXTRA_CAP)
 
 
-def pedestal_unit(count):
-    """Largest 1 uA unit whose gate line still settles in its wake-up share."""
-    best = None
-    for width, length in PEDESTAL_GEOMETRIES:
-        point = gmid.at_current("pfet_01v8", "tt", length, PEDESTAL_UNIT / width)
-        line = (2 * count + 1) * point["cgg_per_um"] * width
-        settle = 5 * line / (point["gm_id"] * PEDESTAL_UNIT)
-        pair = math.sqrt(2) * gmid.mismatch_sigma("pfet_01v8", width * count, length) / 100
-        row = {"w": width, "l": length, "line_pf": line * 1e12, "settle_us": settle * 1e6,
-               "pair_lsb": pair * count * PEDESTAL_UNIT / LSB, "gm_id": point["gm_id"]}
-        if settle <= LINE_SETTLE:
-            best = row
-    return best
+def follower_pole(corner):
+    width, length = FOLLOWER
+    point = gmid.at_current("nfet_01v8", corner, length, FOLLOWER_CURRENT / width)
+    return point["gm_id"] * FOLLOWER_CURRENT / (gate_cap(corner) + HELD_CAP)
+
+
+def phase_margin(corner, current):
+    return 90.0 - math.degrees(math.atan(crossover(corner, current) / follower_pole(corner)))
 
 
 # ==============================================================================
-# Track switch
+# Headroom
 # ==============================================================================
-SWITCH_LENGTH = 0.15
+
+def iin_voltage(corner, current):
+    width, length = FOLLOWER
+    follower = gmid.at_current("nfet_01v8", corner, length, FOLLOWER_CURRENT / width)
+    return mirror_point(corner, current + PEDESTAL)["vgs"] + follower["vgs"]
 
 
-def switch_overdrive(corner, pedestal, width):
-    """Gate at the supply, source at the input device's full-scale VGS (body effect left out)."""
-    point = gmid.at_current("nfet_01v8", corner, MIRROR_LENGTH, (FULL_SCALE + pedestal) / width)
-    switch = gmid.at_current("nfet_01v8", corner, SWITCH_LENGTH, 1e-6)
-    return SUPPLY[corner] - point["vgs"] - switch["vth"]
+def switch_overdrive(corner, length):
+    """Body on gd, so the switch keeps its zero-bias threshold."""
+    gate = mirror_point(corner, FULL_SCALE + PEDESTAL)["vgs"]
+    switch = gmid.at_current("nfet_01v8", corner, length, 1e-6)
+    return SUPPLY[corner] - gate - switch["vth"]
+
+
+# ==============================================================================
+# Matching and noise
+# ==============================================================================
+
+def ratio_sigma(corner):
+    """sigma of the held against the input side, scaled from the fit at 1 uA by gm/ID."""
+    reference = gmid.at_current("nfet_01v8", "tt", 2.0, 1e-6 / 8.0)["gm_id"]
+    point = mirror_point(corner, FULL_SCALE / 2 + PEDESTAL)
+    unit = gmid.mismatch_sigma("nfet_01v8", MIRROR_AREA / MIRROR_LENGTH, MIRROR_LENGTH) / 100
+    return math.sqrt(2) * unit * point["gm_id"] / reference
+
+
+def held_noise(corner):
+    """kT/C on gh and the input device's channel noise over the loop bandwidth, in LSB."""
+    current = SINE_RMS + PEDESTAL
+    transconductance = mirror_point(corner, current)["gm_id"] * current
+    thermal = BOLTZMANN * KELVIN[corner]
+    sampled = thermal / HELD_CAP * transconductance ** 2
+    in_band = thermal * CHANNEL_GAMMA * transconductance * crossover(corner, SINE_RMS)
+    return math.sqrt(sampled) / LSB, math.sqrt(in_band) / LSB
 
 
 # ==============================================================================
@@ -97,32 +119,34 @@ def switch_overdrive(corner, pedestal, width):
 # ==============================================================================
 
 def main():
-    count, width = choose_mirror()
-    pedestal = count * PEDESTAL_UNIT
-    print(f"pedestal        {count} units, {pedestal * 1e6:.1f} uA")
-    print(f"mirror device   W = {width:.0f} um, L = {MIRROR_LENGTH:.0f} um")
+    print(f"pedestal          {PEDESTAL * 1e6:.0f} uA")
+    print(f"mirror pair       4 x 16/3 um a side, {MIRROR_AREA:.0f} um2")
+    print(f"follower          W = {FOLLOWER[0]:.0f} um, L = {FOLLOWER[1]} um, {FOLLOWER_CURRENT * 1e6:.0f} uA"
+          f" (limit {FOLLOWER_LIMIT * 1e6:.0f} uA)")
 
-    print("\ncorner    tau_ns  gm/ID  kTC_lsb  switch_ov_V")
+    length = next((length for length in SWITCH_LENGTHS
+                   if min(switch_overdrive(corner, length) for corner in CORNERS) >= OVERDRIVE_MIN),
+                  SWITCH_LENGTHS[-1])
+    print(f"track switch      L = {length} um, the shortest with {OVERDRIVE_MIN * 1e3:.0f} mV at every corner")
+
+    print("\ncorner    tau0_ns  pm0_deg  pm16_deg  iin_fs_V  room_V  switch_ov_V")
     for corner in CORNERS:
-        tau, point = tracking_tau(corner, pedestal, width)
-        transconductance = point["gm_id"] * pedestal
-        held = max(HELD_CAP, point["cgg_per_um"] * width)
-        noise = math.sqrt(BOLTZMANN * KELVIN[corner] / held) * transconductance / LSB
-        overdrive = switch_overdrive(corner, pedestal, width)
-        print(f"{corner:8s}  {tau * 1e9:6.1f}  {point['gm_id']:5.1f}  {noise:7.3f}  {overdrive:11.3f}")
+        tau = 1 / crossover(corner, 0.0)
+        room = SUPPLY[corner] - iin_voltage(corner, FULL_SCALE)
+        print(f"{corner:8s}  {tau * 1e9:7.1f}  {phase_margin(corner, 0.0):7.1f}  {phase_margin(corner, FULL_SCALE):8.1f}"
+              f"  {iin_voltage(corner, FULL_SCALE):8.3f}  {room:6.3f}  {switch_overdrive(corner, length):11.3f}")
+        if tau > TAU_LIMIT or room < PEDESTAL_HEADROOM:
+            print(f"          misses the tracking or iin headroom budget at {corner}")
 
-    ratio = math.sqrt(2) * gmid.mismatch_sigma("nfet_01v8", width, MIRROR_LENGTH, pedestal) / 100
-    _, point = tracking_tau("tt", pedestal, width)
-    print(f"\nmirror ratio sigma      {ratio * 100:.2f} %   (budget {MIRROR_RATIO_SIGMA * 100:.1f} %)")
-    print(f"mirror offset at I_p    {ratio * pedestal / LSB:.2f} LSB (budget {MIRROR_OFFSET_LSB} LSB)")
-
-    unit = pedestal_unit(count)
-    if unit is None:
-        raise SystemExit("no pedestal unit settles its gate line in time")
-    print(f"pedestal unit           W = {unit['w']:.0f} um, L = {unit['l']:.0f} um, gm/ID {unit['gm_id']:.1f}")
-    print(f"pedestal gate line      {unit['line_pf']:.1f} pF, 5 tau = {unit['settle_us']:.2f} us")
-    print(f"pedestal pair sigma     {unit['pair_lsb']:.2f} LSB (budget {PEDESTAL_PAIR_LSB} LSB)")
-    print(f"kT/C budget             {NOISE_LSB} LSB rms")
+    print("\ncorner    ratio_sigma_%  gain_sigma_lsb  kTC_lsb  in_band_lsb  total_lsb")
+    for corner in CORNERS:
+        sigma = ratio_sigma(corner)
+        sampled, in_band = held_noise(corner)
+        total = math.hypot(sampled, in_band)
+        print(f"{corner:8s}  {sigma * 100:13.2f}  {sigma * FULL_SCALE / LSB:14.2f}  {sampled:7.3f}"
+              f"  {in_band:11.3f}  {total:9.3f}")
+    print(f"\nbudgets: gain sigma {GAIN_SIGMA_LSB} LSB, offset sigma {OFFSET_SIGMA_LSB} LSB,"
+          f" held noise {NOISE_LSB} LSB rms")
 
 
 if __name__ == "__main__":
