@@ -99,6 +99,12 @@ def sleep_reference(codes, sleep):
     return float(np.median(before))
 
 
+def reset_error(codes, sleep):
+    """First code after the reset release less the code settled before power-down."""
+    reference = sleep_reference(codes, sleep)
+    return float(codes[0][1] - reference)
+
+
 def wake_time(codes, sleep, release, tolerance=1):
     """Time from release to the first code after which every code stays within
     tolerance of the code the converter gave before it was put to sleep."""

@@ -52,6 +52,7 @@ def wakeup(path, vdd, sleep, release):
     except code_figures.NotSettled as unsettled:
         wake, settled, error = unsettled.bound, 0, unsettled.error
     return [f"reference_code = {code_figures.sleep_reference(stored, sleep):g}",
+            f"reset_error_lsb = {code_figures.reset_error(stored, sleep):g}",
             f"wake_settled = {settled}",
             f"end_error_lsb = {error:g}",
             f"wake_us = {wake * 1e6:.4f}"]

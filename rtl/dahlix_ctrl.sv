@@ -161,8 +161,11 @@ module dahlix_ctrl #(
         else           valid <= store;
     end
 
+    // The MSB trial stands while tracking, so isum never meets a larger
+    // difference than the MSB trial's own, and that trial has settled for
+    // three cycles by its decision.
     assign track = (mode != RUNNING) || (phase < 4'd2);
-    assign bits  = trial;
+    assign bits  = track ? 8'h80 : trial;
     assign boost = (mode == BOOSTING) && !asleep;
 
 endmodule

@@ -181,6 +181,26 @@ def test_report_prints_a_settled_wake_time(monkeypatch):
     assert "wake_us = 0.8000" in lines
 
 
+def test_reset_error_is_the_first_code_against_the_settled_one():
+    high = wake_codes([195, 192, 192], [192, 192])
+    low = wake_codes([190, 192, 192], [192, 192])
+    assert figures.reset_error(high, SLEEP) == pytest.approx(3)
+    assert figures.reset_error(low, SLEEP) == pytest.approx(-2)
+
+
+def test_report_prints_the_reset_error(monkeypatch):
+    monkeypatch.setattr(report, "bench_codes",
+                        lambda path, vdd: wake_codes([188, 192, 192], [100, 191, 192, 192]))
+    lines = report.wakeup("unused", 1.8, SLEEP, RELEASE)
+    assert "reset_error_lsb = -4" in lines
+
+
+def test_reset_error_needs_two_codes_before_sleep():
+    stored = wake_codes([192], [192, 192, 192])
+    with pytest.raises(figures.CodeError):
+        figures.reset_error(stored, SLEEP)
+
+
 def test_too_few_reference_codes_fail():
     stored = wake_codes([192], [192, 192, 192])
     with pytest.raises(figures.CodeError):
