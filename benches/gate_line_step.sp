@@ -1,4 +1,8 @@
 * Dahlix ladder gate line after power-down release
+************************************************************************
+* gate_line_step.sp  ladder full scale after a power-down release
+************************************************************************
+.option num_threads=1 method=gear
 
 * pd falls at 1 us with every bit on. boost follows the controller's
 * sequence: it rises 3 clock cycles after the release and lasts 10 cycles.
