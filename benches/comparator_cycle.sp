@@ -8,11 +8,11 @@ dahlix_comparator bit-cycle bench
 * ----------------------------------------------------------------------------
 vavdd  avdd  0  {vdd}
 vbias  vb    0  {vdd}
-ibias  vb    ib_cmp  pwl(0 1u 3101n 1u 3101.5n 0)
+ibias  vb    ib_cmp  pwl(0 1u 4251n 1u 4251.5n 0)
 
 vclk   clkin 0  pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
 rclk   clkin clk  1k
-vpd    pdin  0  pwl(0 0 3101n 0 3101.5n {vdd})
+vpd    pdin  0  pwl(0 0 4251n 0 4251.5n {vdd})
 rpd    pdin  pd   1k
 
 * ----------------------------------------------------------------------------
@@ -22,8 +22,11 @@ rpd    pdin  pd   1k
 * Cycles 0 to 3 track 4 uA, reject the MSB by 4 uA and put b6 half an LSB
 * above its threshold. Cycle 4 rejects by 16 uA, cycles 10 and 11 by 6 uA and
 * 2 uA before near-balance trials, and cycle 17 tracks 8 uA before an MSB near
-* balance. From cycle 20 a slow ramp crosses the threshold from 3 LSB below to
-* 2 LSB above for the offset.
+* balance. Cycles 20 to 22 hold the MSB trial against an input of 128 LSB
+* through tracking and then decide it 0.75 LSB from the threshold. Cycles 23
+* to 32 are a full-scale frame and cycles 33 to 42 a zero-input frame, each
+* with the MSB trial held through both tracking cycles. From cycle 43 a slow
+* ramp crosses the threshold from 3 LSB below to 2 LSB above for the offset.
 * The held output and the ladder lose their current within about 0.1 V of the
 * rails, as their own output devices do.
 cisum  isum  0  150f
@@ -38,10 +41,25 @@ vset   set   0  dc 0 pwl(
 + 701.5n -0.046875  751n -0.046875    751.5n 0          801n 0
 + 801.5n -0.0625    851n -0.0625      851.5n 8          901n 8
 + 901.5n -0.046875  951n -0.046875    951.5n -0.015625  1001n -0.015625
-+ 1001.5n -0.21875  3051n 0.1015625   3101n 0.1015625   3101.5n 0
++ 1001.5n -7.9375   1051n -7.9375     1051.5n -7.9375   1101n -7.9375
++ 1101.5n -0.046875 1151n -0.046875   1151.5n 8         1201n 8
++ 1201.5n 8         1251n 8           1251.5n 8         1301n 8
++ 1301.5n 4         1351n 4           1351.5n 2         1401n 2
++ 1401.5n 1         1451n 1           1451.5n 0.5       1501n 0.5
++ 1501.5n 0.25      1551n 0.25        1551.5n 0.125     1601n 0.125
++ 1601.5n 0.0625    1651n 0.0625      1651.5n -8        1701n -8
++ 1701.5n -8        1751n -8          1751.5n -8        1801n -8
++ 1801.5n -4        1851n -4          1851.5n -2        1901n -2
++ 1901.5n -1        1951n -1          1951.5n -0.5      2001n -0.5
++ 2001.5n -0.25     2051n -0.25       2051.5n -0.125    2101n -0.125
++ 2101.5n -0.0625   2151n -0.0625
++ 2151.5n -0.21875  4201n 0.1015625   4251n 0.1015625   4251.5n 0
 + )
 bbench isum  0  i = 1u * (v(set) > 0 ? v(set) * (1 - exp(-v(isum) / 0.1))
 +                                 : v(set) * (1 - exp(-({vdd} - v(isum)) / 0.1)))
+
+* extra sink for the diode's drop at the MSB trial, zero in the transient
+idrop  isum  0  dc 0
 
 xc avdd 0 isum clk pd cmp ib_cmp dahlix_comparator
 ccmp   cmp   0  5f
@@ -51,12 +69,16 @@ ccmp   cmp   0  5f
 set num_threads=1
 save v(clk) v(isum) v(xc.ref) v(cmp) v(xc.sa_n) v(xc.sb_n) v(avdd) i(vavdd)
 
-* settled isum from -1.25 to +0.25 LSB of bench current, clock low
-dc vset -0.078125 0.015625 0.015625
+* settled isum from -1.25 to +1.25 LSB of bench current, clock low
+dc vset -0.078125 0.078125 0.015625
 let settled = v(isum)
 let apart = v(isum) - v(xc.ref)
 
-tran 0.05n 3700n 0 0.2n
+* isum drop from I_b to I_b + 9 uA in the diode
+dc idrop 0 9u 9u
+let drop = v(isum)[0] - v(isum)[1]
+
+tran 0.05n 4850n 0 0.2n
 meas tran vsupply find v(avdd) at=10n
 let half = vsupply / 2
 let sides = v(xc.sa_n) + v(xc.sb_n)
@@ -65,18 +87,30 @@ let trip = 1.5 * vsupply
 * ----------------------------------------------------------------------------
 * decisions of the trial cycles
 * ----------------------------------------------------------------------------
-compose expect values 1 1 0 1 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1
-compose trial values 64 64 (-64) 0 (-256) (-16) (-8) (-4) (-2) (-1) (-96) (-32) (-0.75) (-0.25) (-0.75) 0 (-1) 128 (-0.75) (-0.25)
+compose expect values 1 1 0 1 0 0 0 0 0 0 0 0 0 1 0 1 0 1 0 1 0 0 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0
+compose trial values 64 64 (-64) 0 (-256) (-16) (-8) (-4) (-2) (-1) (-96) (-32) (-0.75) (-0.25) (-0.75) 0 (-1) 128 (-0.75) (-0.25) (-127) (-127) (-0.75) 128 128 128 64 32 16 8 4 2 1 (-128) (-128) (-128) (-64) (-32) (-16) (-8) (-4) (-2) (-1)
 let wrong = 0
 let slowest = 0
+let decided = vector(43)
 let k = 0
-while k lt 20
+while k lt 43
   let tfall = k * 50n + 25n
   let tend = k * 50n + 49n
+  let tside = 1
   meas tran tside when sides=trip fall=1 from=$&tfall
+  let taken = (tside - tfall) * 1e9
+  if taken gt 15
+    echo "slow decision in cycle $&k, $&taken ns to the detectors"
+  end
   let slowest = max(slowest, tside - tfall)
+  let level = -10
   meas tran level find v(cmp) at=$&tend
   let got = level gt half
+  let decided[k] = got
+  if level lt -5
+    let wrong = wrong + 1
+    echo "no cmp level in cycle $&k"
+  end
   if got ne expect[k]
     let wrong = wrong + 1
     echo "wrong decision in cycle $&k"
@@ -86,6 +120,8 @@ end
 
 * The SR latch and buffer add their delay once, taken in cycle 2, where cmp
 * falls whatever the offset.
+let tside = 1
+let tcmp = 2
 meas tran tside when sides=trip fall=1 from=125n
 meas tran tcmp when v(cmp)=$&half cross=1 from=125n
 let latch = tcmp - tside
@@ -94,14 +130,39 @@ let latch = tcmp - tside
 * offset from the ramp
 * ----------------------------------------------------------------------------
 let offset = 99
-let k = 21
-while k lt 61
+let k = 44
+while k lt 84
   let tend = k * 50n + 49n
+  let level = -10
   meas tran level find v(cmp) at=$&tend
+  if level lt -5
+    let offset = 98
+  end
   if level gt half
     if offset gt 90
       let tnow = k * 50n + 25n
-      let offset = -3 + 5.125 * (tnow - 25n - 1001.5n) / 2049.5n
+      let offset = -3 + 5.125 * (tnow - 25n - 2151.5n) / 2049.5n
+    end
+  end
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* decisions against the own threshold
+* ----------------------------------------------------------------------------
+* A mismatch sample moves the threshold, so each trial is also judged against
+* the offset found above. Trials within 0.25 LSB of that threshold are left out.
+let mistaken = 0
+let judged = 0
+let k = 0
+while k lt 43
+  let margin = trial[k] + 0.5 - offset
+  if abs(margin) gt 0.25
+    let judged = judged + 1
+    let want = margin gt 0
+    if decided[k] ne want
+      let mistaken = mistaken + 1
+      echo "wrong decision against the own threshold in cycle $&k"
     end
   end
   let k = k + 1
@@ -110,22 +171,24 @@ end
 * ----------------------------------------------------------------------------
 * supply current, active and powered down
 * ----------------------------------------------------------------------------
-meas tran iactive avg i(vavdd) from=1000n to=3000n
-meas tran ipd avg i(vavdd) from=3500n to=3700n
-meas tran pdlevel find v(cmp) at=3699n
+meas tran iactive avg i(vavdd) from=2150n to=4150n
+meas tran ipd avg i(vavdd) from=4650n to=4850n
+meas tran pdlevel find v(cmp) at=4849n
 
 * ----------------------------------------------------------------------------
 * isum at 24.5 ns against its settled value
 * ----------------------------------------------------------------------------
 * The latch sees isum against ref, and both move together after a large trial,
 * so the difference is the settling figure and isum alone is printed beside it.
-compose near values 3 9 12 13 14 15 16 18 19
+compose near values 3 9 12 13 14 15 16 18 19 22 32 42
 let perlsb = dc1.settled[5] - dc1.settled[1]
 let settle = 0
 let drift = 0
 let j = 0
-while j lt 9
+while j lt 12
   let t = near[j] * 50n + 24.5n
+  let vnow = 9
+  let vref = 0
   meas tran vnow find v(isum) at=$&t
   meas tran vref find v(xc.ref) at=$&t
   let index = (trial[near[j]] + 1.25) / 0.25
@@ -138,7 +201,9 @@ while j lt 9
   let j = j + 1
 end
 
+let drop = dc2.drop
 let correct = wrong eq 0
+let correct_own = (mistaken eq 0) and (offset lt 90)
 let decision = (slowest + latch) * 1e9
 let active = -iactive * 1e6
 let asleep = -ipd * 1e9
@@ -147,9 +212,12 @@ echo "decision_ns = $&decision"
 echo "settle_lsb = $&settle"
 echo "settle_isum_lsb = $&drift"
 echo "correct = $&correct"
+echo "correct_own = $&correct_own"
+echo "judged_own = $&judged"
 echo "supply_ua = $&active"
 echo "pd_supply_na = $&asleep"
 echo "pd_cmp_v = $&pdlevel"
+echo "msb_drop_v = $&drop"
 .endc
 
 .end
