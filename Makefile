@@ -79,36 +79,42 @@ pending:
 # ----------------------------------------------------------------------------
 
 REVIEW_DIR     = build/review
-REVIEW_BENCHES = bias_dc ladder_dc mirror_dc track_step comparator_cycle
+REVIEW_BENCHES = bias_dc bias_loop bias_wake ladder_dc mirror_dc track_step input_loop \
+                 held_noise held_coupling comparator_cycle
 CORNERS        = tt ss_cold ff_hot
 
-# One logged run: bench, corner, extra options, log suffix. Every run is
-# logged with its exit status, so misses are recorded as well.
-review_run = signoff sim review/blocks.toml $(1) --corner $(2) $(3) > $(REVIEW_DIR)/$(1).$(2)$(4).log 2>&1; \
-	echo "exit status $$?" >> $(REVIEW_DIR)/$(1).$(2)$(4).log; \
-	echo "$(1) $(2)$(4): $$(head -n 1 $(REVIEW_DIR)/$(1).$(2)$(4).log)"
+# One logged run: configuration, bench, corner, extra options, log name. Every
+# run is logged with its exit status, so misses are recorded as well.
+review_run = signoff sim $(1) $(2) --corner $(3) $(4) -j 2 --out $(REVIEW_DIR)/runs/$(5) \
+	> $(REVIEW_DIR)/$(5).log 2>&1; \
+	echo "exit status $$?" >> $(REVIEW_DIR)/$(5).log; \
+	echo "$(5): $$(head -n 1 $(REVIEW_DIR)/$(5).log)"
 
-# The held-output run compares the mirror with a copy that has no held cascode.
-$(REVIEW_DIR)/dahlix_mirror_bare.spice: cells/dahlix_mirror.spice
-	@mkdir -p $(REVIEW_DIR)
-	sed -e 's/^.subckt dahlix_mirror /.subckt dahlix_mirror_bare /' \
-		-e 's/^.ends dahlix_mirror$$/.ends dahlix_mirror_bare/' \
-		-e 's/^xmh   drh /xmh   cdh /' -e '/^xch   cdh/d' $< > $@
-	grep -q '^xmh   cdh ' $@ && ! grep -q '^xch ' $@
-
-review: cosim $(REVIEW_DIR)/dahlix_mirror_bare.spice
+review: cosim layout
 	@mkdir -p $(REVIEW_DIR)
 	@for bench in $(REVIEW_BENCHES); do for corner in $(CORNERS); do \
-		$(call review_run,$$bench,$$corner,,); \
+		$(call review_run,review/blocks.toml,$$bench,$$corner,,$$bench.$$corner); \
 	done; done
-	@for run in "wakeup_pulse ss_cold" "wakeup_pulse ff_hot" "gate_line_step tt" \
-		"gate_line_step ff_hot" "held_coupling tt" "held_coupling ss_cold"; do set -- $$run; \
-		$(call review_run,$$1,$$2,,); \
+	@for run in "wakeup_pulse ss_cold" "wakeup_pulse ff_hot" "gate_line_step tt" "gate_line_step ff_hot"; do \
+		set -- $$run; $(call review_run,review/blocks.toml,$$1,$$2,,$$1.$$2); \
 	done
-	@for run in "comparator_cycle tt" "comparator_cycle ss_cold" "comparator_cycle ff_hot" \
-		"bias_dc tt" "ladder_dc ss_cold"; do set -- $$run; \
-		$(call review_run,$$1,$$2,--samples 8,.samples); \
-	done
+	@for bench in mirror_dc comparator_cycle; do for corner in $(CORNERS); do \
+		$(call review_run,review/blocks.toml,$$bench,$$corner,--samples 8,$$bench.$$corner.samples); \
+	done; done
+	@$(call review_run,review/blocks.toml,bias_dc,tt,--samples 8,bias_dc.tt.samples)
+
+# ----------------------------------------------------------------------------
+# Crossings of the specification's ranges, once outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS         = ss_hot_low ff_hot_low ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES  = bias_loop input_loop mirror_dc track_step ladder_dc comparator_cycle
+
+crossings: cosim
+	@mkdir -p $(REVIEW_DIR)
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		$(call review_run,review/crossings.toml,$$bench,$$corner,,crossing.$$bench.$$corner); \
+	done; done
 
 # ----------------------------------------------------------------------------
 # Device tables for sizing
