@@ -1,7 +1,7 @@
 * Dahlix active supply current at full-scale input
 
 .param tclk=50n
-.param boost_cycles=10 wait_cycles=10
+.param boost_cycles=31 wait_cycles=1
 .param tframe={10*tclk}
 .param trelease={2.75*tclk}
 .param tsample0={tclk/2 + (7 + boost_cycles + wait_cycles)*tclk}

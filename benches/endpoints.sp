@@ -1,7 +1,7 @@
 * Dahlix endpoints, 8 and 232 LSB converted twice each
 
 .param tclk=50n
-.param boost_cycles=10 wait_cycles=10
+.param boost_cycles=31 wait_cycles=1
 .param lsb=62.5n
 .param tframe={10*tclk}
 .param trelease={2.75*tclk}

@@ -1,7 +1,7 @@
 * Dahlix staircase, 16 levels at 3 MS/s from a 30 MHz clock
 
 .param tclk={100n/3}
-.param boost_cycles=10 wait_cycles=10
+.param boost_cycles=31 wait_cycles=1
 .param lsb=62.5n
 .param tframe={10*tclk}
 .param trelease={2.75*tclk}

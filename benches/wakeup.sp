@@ -1,7 +1,7 @@
 * Dahlix wake-up from power-down at 12 uA
 
 * pd is high for 1 us.
-.param twake=4.0u
+.param twake=4.8u
 
 .model dahlix_controller d_cosim simulation="$ROOT/build/cosim/dahlix_cosim.so" delay=0.4n
 .include $ROOT/benches/common/wakeup_body.spice

@@ -1,7 +1,7 @@
 * Dahlix wake-up after a 30 ns pd pulse at 12 uA
 
 * pd is high for 30 ns, shorter than a clock period.
-.param twake=3.03u
+.param twake=3.83u
 
 .model dahlix_controller d_cosim simulation="$ROOT/build/cosim/dahlix_cosim.so" delay=0.4n
 .include $ROOT/benches/common/wakeup_body.spice

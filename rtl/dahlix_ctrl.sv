@@ -3,8 +3,8 @@
 // ============================================================================
 
 module dahlix_ctrl #(
-    parameter int BOOST_CYCLES = 10,
-    parameter int WAIT_CYCLES  = 10
+    parameter int BOOST_CYCLES = 31,
+    parameter int WAIT_CYCLES  = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,

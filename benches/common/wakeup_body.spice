@@ -8,11 +8,11 @@
 * must change together.
 
 .param tclk=50n
-.param boost_cycles=10 wait_cycles=10
+.param boost_cycles=31 wait_cycles=1
 .param tframe={10*tclk}
 .param trelease={2.75*tclk}
-.param tsleep=3.0u
-.param tstop={twake + 4.0u}
+.param tsleep=3.8u
+.param tstop={twake + 3.5u}
 
 .include $ROOT/cells/dahlix_core.spice
 .include $ROOT/benches/common/dahlix_dut.spice
