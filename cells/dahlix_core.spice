@@ -14,10 +14,11 @@ Xcmp    avdd avss isum clk pd cmp ib_cmp dahlix_comparator
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 * About 0.1 fF per um of metal 2 at minimum width, with the run lengths of
-* the planned floorplan: ladder array 120 um square, input path and
-* comparator beside it, bias along one edge.
+* the planned floorplan: input path and comparator beside the ladder, bias
+* along one edge. The ladder is drawn, so its own wiring comes from its
+* extraction, and only the routes between blocks are estimated here.
 Cw_isum   isum   avss 25f
-Cw_vgp    vgp    avss 30f
+Cw_vgp    vgp    avss 10f
 Cw_gd     gd     avss 4f
 Cw_gh     gh     avss 4f
 Cw_iin    iin    avss 10f
