@@ -5,6 +5,11 @@
 * The deck sets tclk, trelease (reset release) and pd_level, and drives the
 * input source node iin_src with its own current.
 
+* KLU runs the converter's transients about 1.5 times faster than the default
+* solver, with the same codes. None of these testbenches runs .noise, which
+* KLU breaks.
+.option klu
+
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {vdd}
 
