@@ -131,9 +131,9 @@ xnrab     a      rst    b      avss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 
 xnra      a      rst    vcm    avss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnrb      b      rst    vcm    avss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* vcm replica at the latch current density
-xpvc      vcm    ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ I_b/2, half the gate on ref
-xnvc      vcm    vcm    avss   avss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half a latch device
+* vcm replica at the latch current
+xpvc      vcm    ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ I_b, as each latch side
+xnvc      vcm    vcm    avss   avss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * detectors on the falling node
@@ -191,20 +191,11 @@ xgeqp2    neqp   d2     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 * After a rejected trial the clamp pulls isum back until the diode carries about
 * 0.85 I_b again, so the next trial starts near balance.
 xpkc      kp     isum   avdd   avdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copies (I_b + d)/2
-xnkd      kp     kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ short, kp follows the copy
-xnkm0     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sinks 2 (I_b + d)
-xnkm1     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnkm2     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnkm3     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpkr      k      ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=13.6 l=2 ad=3.94 as=3.94 pd=27.8 ps=27.8  $ 1.7 I_b into k, for slew
-* xncl mirrors xnkk, so the clamp current is bounded near 27 times the pull-up
-* rather than by a fixed voltage on k. A fixed bound left ss_cold too weak to
-* sink 16 uA.
-xnkk      k      k      avss   avss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ same length as xncl
-* While isum is high the copy stops and kp decays for tens of ns, so the clamp
-* overshoots by 0.2 V at ff_hot when the diode comes back. A trickle from ref
-* keeps kp near its threshold.
-xpkq      kp     ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ a few tens of nA
+xnkd      kp     kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ small, kp follows the copy
+xnkm0     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sinks I_b + d
+xnkm1     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpkr      k      ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=6.8 l=2 ad=1.97 as=1.97 pd=14.2 ps=14.2  $ 0.85 I_b into k
+xnkk      k      k      avss   avss  sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ bounds k, damps the loop
 * The clamp works while clk is low and through the equalising pulse, and is held
 * off for the rest of clk high. Acting on a trial that is settling, it rings at
 * ff_hot and can flip the decision.
@@ -213,10 +204,10 @@ xgkon2    koff   eq     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xgkop1    koff   rst_n  nko    avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xgkop2    nko    eq     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnkoff    k      koff   avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp off
-xncl      isum   k      avss   avss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ short, 16 uA near 0.74 V at ss_cold
+xncl      isum   k      avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ short, sinks the 16 uA excess
 
-* Gate capacitance on isum evens the two diode nodes, now that ref carries the
-* clamp's pull-up, so both recover alike after a large trial.
-xpci      avdd   isum   avdd   avdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 20 fF
+* Gate capacitance on ref evens the two diode nodes, counting the other
+* blocks' 150 fF on isum, so both recover alike after a large trial.
+xpcr      avdd   ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 20 fF
 
 .ends dahlix_comparator

@@ -39,6 +39,20 @@ output, because the padding above valid was counted as 19 bits, not 21.
 The run was stopped there. The testbench's node list
 now carries 21 padding nodes.
 
+1.5 Full-scale tracking code overran the clamp
+----------------------------------------------
+
+The first tracking code held every ladder bit on while the switch was closed,
+so that isum could only sit at or above balance. At zero input that put a
+16 uA excess on isum for two cycles. The comparator's clamp works only while
+clk is low, and with its gate held near 0.55 V it sank far less than 16 uA,
+so isum reached the rail. The staircase read 2.57 LSB at tt and code 255 for
+the ten lowest levels at ss_cold (schematic runs of the staircase testbench
+with the first-cut blocks). The code while tracking is now the MSB trial, so
+tracking brings no larger difference than the MSB decision itself (9 uA in
+the diode at full scale, 8 uA of excess at zero input). The same runs then
+read 1.06 LSB at tt and no clipped code at ss_cold.
+
 2. Bias and ladder
 ==================
 
@@ -85,6 +99,73 @@ testbench the ladder then ran 4 to 8 % weak for several microseconds (codes
 low and are steered between vgp and a dump diode, and the staircase at tt
 reads 8 to 250 (0.73 LSB after endpoint correction).
 
+2.7 Reference source copied from its own line
+---------------------------------------------
+
+A first regulated reference drew its target current from copies of the line,
+loaded by a diode at the line's density, so the target moved with the line.
+The loop had no restoring force and the line drifted or rang. The amplifier
+now holds iref on a slowly filtered copy of the line and drives the diode's
+gate, and a resistor leads to the sink line (a type-2 loop).
+
+2.8 Narrow mirrors in the amplifier
+-----------------------------------
+
+14 to 1 mirrors of 0.5 um and 7 um wide devices came out near 3 to 1 through
+the narrow-width effect. Every mirror is now made of 1 um fingers.
+
+2.9 Second operating point
+--------------------------
+
+The amplifier's tail is a copy of the line, so a line at avss with iref at
+the rail is a second stable state, and the operating point found it. Two
+devices in series now lift the line whenever iref sits two thresholds above
+it. A single-threshold path conducted 0.15 uA in normal operation at ff_hot.
+
+2.10 Charge moved at the release
+--------------------------------
+
+iref moved 0.3 to 0.43 V between power-down and operation at ss_cold and
+ff_hot and rang the line for microseconds, and the cascode gate pulled to
+avdd in power-down left about 40 fC that landed on iref at the release. The
+units are cascoded, iref is regulated to its own power-down voltage, and the
+cascode gate is tied to iref in power-down. The sinks' channel charge still
+kicked the line by about 73 mV, so seven dummy units cancel it (a charge
+ratio of 0.30, stable over corners).
+
+2.11 Boost steering with a gap
+------------------------------
+
+Steering that opened both boost switches at once kicked the line by about
+30 %. The steering logic now makes before it breaks.
+
+2.12 Dump diode below the gate line
+-----------------------------------
+
+The dump diode sat 160 mV below vgp, so the boost cascode left saturation at
+ss_cold. It is W 64 L 2, which also cut the line's settling at ss_cold.
+
+2.13 Smaller faults of the bias rewrite
+---------------------------------------
+
+An L 20 device of W 0.42 in the release delay stopped ngspice at ss_cold
+(now W 0.5 L 16). The tail reference fought its pull-up in power-down for
+0.5 uA (a series switch now opens it). Two line sinks left at the old width
+gave 0.8 uA (all three are W 3 L 5).
+
+2.14 Wake-up still over its limit
+---------------------------------
+
+With the regulated reference the bias lines settle within 0.1 % in 1.8 to
+2.3 us and the ladder's full scale in 2.7 to 3.3 us (bias_wake, 31 boost
+cycles), against 1.0 us. gate_line_step comes within 1 LSB in 3.3 to 3.9 us,
+against 15.6 us before. The rest is the ladder's own gate line, which is
+parked at avdd in power-down and must slew about 1.1 V at 12 uA with boost,
+then settle with a time constant near 190 ns (480 to 500 ns without boost).
+Closing it needs a ladder change, such as a larger boost ratio or a gate
+line that is not parked at the rail, and the ladder is drawn and signed off
+as it stands.
+
 3. Input mirror and track switch
 ================================
 
@@ -122,6 +203,66 @@ Block testbenches that held isum with an ideal source showed false currents of
 up to 2 uA after pd release under trapezoidal integration. Those testbenches
 use gear integration.
 
+3.6 Source follower with a grounded body
+----------------------------------------
+
+The regulating follower from iin to gd needed iin near 1.6 V at ss_cold with
+its body on avss. The follower, the track switch and its dummy now sit in one
+p-well on gd inside a deep n-well on avdd. The switch then loses no threshold
+to body effect and has 218 mV of overdrive at full scale at ss_cold.
+
+3.7 Kit well diode stopped the transient
+----------------------------------------
+
+The kit's p-well to deep n-well diode on gd stopped every transient at 5 ns
+with a time step too small. It was removed from the netlist, so the well's
+capacitance on gd (estimated at a few tens of fF) is not modelled.
+
+3.8 Input loop margin
+---------------------
+
+The first regulated loop had 35 to 44 degrees of margin, because the pole at
+gd (the follower's g_m against the mirror gates and C_gh) sat near
+70 Mrad/s. The follower was widened to W 80 at 25 to 28 uA, the pair cut to
+192 um2 a side, and the switch narrowed to W 1 so that its resistance hides
+C_gh from the loop. input_loop now reads 51.7 to 57.5 degrees at its worst
+current.
+
+3.9 Follower sink against width
+-------------------------------
+
+At L 3 the follower's sink did not grow with width (W 3.5 gave 12 uA, W 4
+gave 28 uA, W 5 gave 20 uA), because the kit's model bins change there. The
+sink is W 5 L 2.5, and its current was read at every corner.
+
+3.10 Larger pedestal units slowed the wake-up
+---------------------------------------------
+
+Pedestal units of 6 by 6 um put the first sample after a pd release 2.4 to
+3.6 LSB off, through the slow tail of the ib_ped line. The units went back to
+4 by 4 um.
+
+3.11 Input node in power-down
+-----------------------------
+
+Tying gd to iin in power-down dropped iin by 0.53 to 0.68 V, and an NMOS
+switch from iin to the follower's drain could not pass 1.3 V at ss_cold.
+In power-down the cascodes are now off and a PMOS switch and an NMOS switch
+turn the follower into a diode in series with the diode-connected input
+device, which keeps iin within 26 to 87 mV of its working voltage.
+
+3.12 Held-sample noise over its budget
+--------------------------------------
+
+held_noise estimates 0.31, 0.26 and 0.33 LSB rms at tt, ss_cold and ff_hot
+(estimates from .noise), against 0.2 LSB at ff_hot. The input pair's own
+channel noise inside the tracking bandwidth is 43 % of the total at ff_hot and
+kT/C on gh only 21 %, so C_gh alone cannot close it. A pair of 8 by 6 um
+units reached 0.23 LSB but left weak inversion at ss_cold (gain error down to
+-2.6 LSB over eight seeds), a 4 kohm resistor in series with the switch reached
+0.27 LSB but left 0.44 LSB after a 16 LSB step at ss_cold, and a wider switch
+with a larger MIM reached 0.31 LSB. None was kept, and the figure stays open.
+
 4. Comparator
 =============
 
@@ -146,6 +287,55 @@ narrow-width effect, and the clamp rang while a trial settled at ff_hot.
 The clamp uses equal-width devices and acts only while clk is low and during
 the equalising pulse.
 
+4.4 Wider diode against recovery
+--------------------------------
+
+The diode at isum was widened in three ways for isum's range, and each was
+run through comparator_cycle at the three corners and reverted. Diodes and
+mirrors of 32 by 0.5 um moved the clamp's threshold to within 0.15 uA of
+balance (channel-length modulation in the copies) and slowed the detectors
+through their larger drains, so decisions failed at every corner. Diodes of
+16 by 1 um decided within 6 to 18 ns but got two recovery cases wrong at every
+corner. The first-cut sizes with the clamp's pull-up doubled decided every
+case at tt but still one at ss_cold and one at ff_hot. The project's own device
+tables give a floor of about 0.11 V for a tenfold current in the kit's PMOS at
+-40 C (g_m/I_D tops out near 21), so the 0.1 V of the plan can be approached
+but not met by width alone.
+
+4.5 Clamp too weak for a 16 uA excess
+-------------------------------------
+
+At ss_cold the comparator made no decision for two cycles after a 16 uA
+excess. The clamp's gate was held near 0.55 V by a fixed diode and rose only
+25 mV/ns, so the clamp could not sink 16 uA, isum sat at the rail and the
+equalising pulse dragged ref up. The clamp's gate diode is now a mirror of
+the clamp device, the clamp is W 16, and its pull-up is 1.7 I_b against four
+pull-down units, which keeps the threshold at 0.85 I_b.
+
+4.6 Clamp overshoot and the copy node
+-------------------------------------
+
+At ff_hot the clamp overshot by about 0.2 V and one cycle made no decision,
+because the copy node kp decayed while isum was high and took tens of ns to
+return. The kp devices are shorter and a small trickle from ref keeps kp near
+its threshold. Leaving the clamp on through clk high flipped a decision at tt,
+so the original gating is kept.
+
+4.7 ref slower than isum after the pulse
+----------------------------------------
+
+The larger pull-up put more gate on ref, and ref then recovered more slowly
+than isum after the equalising pulse (0.6 to 1.0 LSB in one cycle). The vcm
+replica was halved, the decap on ref removed, and gate capacitance added on
+isum.
+
+4.8 Decisions read right without a decision
+-------------------------------------------
+
+The SR latch holds the last cmp, so a cycle that never decides could read
+right in comparator_cycle. decision_ns and a log line for each slow decision
+now show it.
+
 5. Converter
 ============
 
@@ -164,9 +354,10 @@ scale and grows with the signal. This is the coupling that the held
 cascode was meant to stop, and it returns because the cascode leaves
 saturation. The held_coupling testbench of make review isolates it: with
 16 uA tracked, the held current moves 1.2 LSB at tt (isum swings 0.30 V)
-but 24.2 LSB at ss_cold, where isum falls to 0.16 V. A clamp that keeps isum
-up while the switch is closed is the likely fix. It is not built yet, so the
-row stays open.
+but 24.2 LSB at ss_cold, where isum falls to 0.16 V. The MSB trial now stands
+on the ladder while the switch is closed (note 1.5), the held pair is in weak
+inversion, and held_coupling through a full-scale frame leaves 0.01 to
+0.03 LSB once isum is back at balance (schematic, make review).
 
 5.2 Wake-up from power-down
 ---------------------------
@@ -184,3 +375,44 @@ and 172 LSB high at ff_hot, and it takes 15.6 and 16.9 us to come within
 1 LSB. This points to the master sink overshooting after the release and
 recovering with the iref gate's slow time constant, though the iref gate
 itself was not probed in that run. The row stays open.
+
+6. Ladder layout
+================
+
+6.1 Contacts off the grid
+-------------------------
+
+Contact cuts came out 0.165 um wide (licon.1, ct.1), because their centres
+were off the 5 nm grid. Centres are snapped before drawing.
+
+6.2 Stacked contacts too close
+------------------------------
+
+mcons stacked on licons at a 0.34 um pitch broke the mcon spacing of
+0.19 um. The pitch is 0.36 um.
+
+6.3 Metal 1 end enclosure
+-------------------------
+
+met1 enclosed mcon by 0.03 um at the ends of gate strips and stubs (m1.5).
+The ends now reach 0.145 um from the cut centre.
+
+6.4 Gate contacts near diffusion
+--------------------------------
+
+Gate contacts at the band ends were 0.21 um from the diffusion, where the
+binding rule is 0.235 um (licon.9 with psdm.5a), not the 0.19 um of licon.14.
+The contacts moved out and the band gap grew from 1.07 to 1.12 um.
+
+6.5 Array lines keyed by net alone
+----------------------------------
+
+Every column used the first column's line position, so vias had no met2
+(m2.4) and LVS saw 378 devices against 45. Lines are keyed by net and
+position.
+
+6.6 Decap finger count
+----------------------
+
+The decap drawn as three fingers made the PMOS row 33 um longer than the
+array. It is one finger beside the array.

@@ -11,16 +11,10 @@ I_B = 1e-6
 LSB = 62.5e-9
 C_OTHER = 150e-15
 
-I_MSB = 9e-6          # diode current added by the MSB trial at full scale
-
 DIODE = (8, 2)        # pfet w, l of both diodes and both mirrors
 COPY = (4, 2)         # pfet clamp sense copy on isum
-EVEN = (2, 2)         # pfet gate capacitance on isum
 LATCH = (1, 2)        # nfet latch pair
 UNIT = (1, 4)         # nfet sink unit at I_b/32
-CLAMP = (16, 0.15)    # nfet clamp on isum
-BOUND = (0.6, 0.15)   # nfet diode on k, mirrored by the clamp
-PULL_UP = 1.7 * I_B   # into k from ref
 
 
 def device(kind, corner, size, current):
@@ -35,38 +29,13 @@ def device(kind, corner, size, current):
 # isum settling
 # ==============================================================================
 
-print(f"{'corner':<8} {'gm/ID':>6} {'V(isum)':>8} {'C_isum':>8} {'tau':>7} {'MSB drop':>9}")
+print(f"{'corner':<8} {'gm/ID':>6} {'V(isum)':>8} {'C_isum':>8} {'tau':>7}")
 for corner, vdd in CORNERS.items():
     diode = device("pfet", corner, DIODE, I_B)
-    full = device("pfet", corner, DIODE, I_B + I_MSB)
     copy = device("pfet", corner, COPY, I_B / 2)
-    even = device("pfet", corner, EVEN, I_B / 1e3)
-    c_isum = C_OTHER + 2 * diode["cgg"] + copy["cgg"] + even["cgg"]
+    c_isum = C_OTHER + 2 * diode["cgg"] + copy["cgg"]
     print(f"{corner:<8} {diode['gm_id']:6.1f} {vdd - diode['vgs']:7.2f}V "
-          f"{c_isum * 1e15:6.0f}fF {c_isum / diode['gm'] * 1e9:5.1f}ns {full['vgs'] - diode['vgs']:8.3f}V")
-
-# A plain diode cannot hold a tenfold current step under n U_T ln 10, whatever
-# its size, so the smallest drop of much wider diodes is printed as the floor.
-print()
-for corner in CORNERS:
-    drops = []
-    for width in (16, 64, 256):
-        for length in (0.5, 1.0, 2.0):
-            low = device("pfet", corner, (width, length), I_B)
-            high = device("pfet", corner, (width, length), I_B + I_MSB)
-            drops.append(high["vgs"] - low["vgs"])
-    print(f"{corner:<8} weak-inversion floor {min(drops):5.3f}V")
-
-# ==============================================================================
-# clamp strength
-# ==============================================================================
-
-print()
-print(f"{'corner':<8} {'Vgs at 16 uA':>13} {'bound':>8}")
-ratio = CLAMP[0] / BOUND[0]
-for corner in CORNERS:
-    clamp = device("nfet", corner, CLAMP, 16e-6)
-    print(f"{corner:<8} {clamp['vgs']:12.3f}V {ratio * PULL_UP * 1e6:6.0f}uA")
+          f"{c_isum * 1e15:6.0f}fF {c_isum / diode['gm'] * 1e9:5.1f}ns")
 
 # ==============================================================================
 # offset budget at tt
