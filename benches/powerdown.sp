@@ -21,6 +21,5 @@ Bavdd avdd_ua 0 V=-1e6*i(Vavdd)
 
 .control
 set num_threads=1
-run
 .endc
 .end
