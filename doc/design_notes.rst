@@ -302,34 +302,26 @@ tables give a floor of about 0.11 V for a tenfold current in the kit's PMOS at
 -40 C (g_m/I_D tops out near 21), so the 0.1 V of the plan can be approached
 but not met by width alone.
 
-4.5 Clamp too weak for a 16 uA excess
--------------------------------------
+4.5 Stronger clamp, tried and returned
+--------------------------------------
 
 At ss_cold the comparator made no decision for two cycles after a 16 uA
 excess. The clamp's gate was held near 0.55 V by a fixed diode and rose only
 25 mV/ns, so the clamp could not sink 16 uA, isum sat at the rail and the
-equalising pulse dragged ref up. The clamp's gate diode is now a mirror of
-the clamp device, the clamp is W 16, and its pull-up is 1.7 I_b against four
-pull-down units, which keeps the threshold at 0.85 I_b.
+equalising pulse dragged ref up. A second cut made the clamp's gate diode a
+mirror of the clamp device, widened the clamp to W 16, raised its pull-up to
+1.7 I_b against four pull-down units, kept its copy node awake with a trickle
+from ref, halved the vcm replica and moved the decap from ref to isum. It
+decided every nominal case of comparator_cycle at the three corners (18.5 to
+25.3 ns), but in the converter it read 2.0 LSB at tt (codes 2 to 3 LSB high
+for the levels from 24 to 72 LSB) against 1.0 LSB for the first cut, and at
+ss_cold it still mis-decided five levels after rejections (7.4 LSB). The
+first-cut comparator is kept, so the tt staircase stays inside its limit,
+and the recovery at ss_cold stays open. Two smaller findings of that work:
+leaving the clamp on through clk high flipped a decision at tt, and the copy
+node kp decayed while isum was high and took tens of ns to return.
 
-4.6 Clamp overshoot and the copy node
--------------------------------------
-
-At ff_hot the clamp overshot by about 0.2 V and one cycle made no decision,
-because the copy node kp decayed while isum was high and took tens of ns to
-return. The kp devices are shorter and a small trickle from ref keeps kp near
-its threshold. Leaving the clamp on through clk high flipped a decision at tt,
-so the original gating is kept.
-
-4.7 ref slower than isum after the pulse
-----------------------------------------
-
-The larger pull-up put more gate on ref, and ref then recovered more slowly
-than isum after the equalising pulse (0.6 to 1.0 LSB in one cycle). The vcm
-replica was halved, the decap on ref removed, and gate capacitance added on
-isum.
-
-4.8 Decisions read right without a decision
+4.6 Decisions read right without a decision
 -------------------------------------------
 
 The SR latch holds the last cmp, so a cycle that never decides could read

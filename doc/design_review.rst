@@ -6,7 +6,9 @@ Dahlix design review findings
 ========
 
 The plan was reviewed against the specification before any circuit was
-drawn, and a second reading of the plan added five cases. This page keeps
+drawn, and a second reading of the plan added five cases. The first
+converter's runs then showed four faults of the plan, and a review of their
+fixes four more (R11 to R18). This page keeps
 every finding with its failing case, its severity, the fix, and the test or
 run that covers it with its result. Every figure is from the schematic
 (transistors with estimated wire loads). Figures marked "signoff run" come
@@ -210,3 +212,96 @@ where it stands.
        copy uses that registered enable, and the clock gate's enable
        changes only just after a free edge.
      - In the RTL. The logic bench case comes with the logic bench.
+
+5. Findings after the first converter
+=====================================
+
+The table below lists the faults that the first converter's runs showed and
+the review of their fixes, with the run that covers each. Block figures are
+from the schematic (make review, logs in build/review). Converter figures are
+from the schematic with the ladder's extraction, in one
+``signoff run signoff/dahlix.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 28 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R11
+     - isum leaves the held stack's range while tracking at ss_cold
+     - serious
+     - The MSB trial stands on the ladder while the switch is closed, and
+       the held pair is in weak inversion (W/L 21).
+     - held_coupling through a full-scale frame: 0.01 to 0.03 LSB once isum
+       is back at balance at the three corners. Held device and cascode
+       stay saturated (86 and 16 mV of margin at ss_cold). While the MSB
+       and b6 trials hold isum low, the held current follows isum through
+       the stack's output conductance by 0.77, 2.39 and 0.79 LSB (MSB) and
+       0.28, 0.58 and 0.28 LSB (b6) at tt, ss_cold and ff_hot, against
+       0.5 LSB. Those trials are decided with 128 and 64 LSB of margin, so
+       no decision moves, but the figure is over the plan (held_coupling).
+   * - R12
+     - The track switch has no overdrive at ss_cold
+     - serious
+     - The switch and its dummy sit in a p-well on gd inside a deep n-well.
+     - track_step: overdrive at full scale 535, 218 and 893 mV at tt,
+       ss_cold and ff_hot. Time constant at zero and full scale 13 and
+       14 ns, 17 and 22 ns, 14 and 11 ns.
+   * - R13
+     - The input pair misses its matching budgets
+     - serious
+     - Four units of 16 by 3 um a side, drawn for common centroid.
+     - mirror_dc over 8 seeds: offset mean and sigma -0.24 and 0.48 LSB at
+       tt, -0.46 and 0.57 at ss_cold, -0.08 and 0.42 at ff_hot.
+   * - R14
+     - The bias takes about 4 us to return after release
+     - serious
+     - Regulated iref diode, 31 boost cycles and one wait cycle.
+     - bias_wake: bias lines within 0.1 % after 1.8 to 2.3 us and the
+       ladder's full scale after 2.7 to 3.3 us, against 1.0 us (missed, the
+       rest is the ladder's own gate line). gate_line_step within 1 LSB
+       after 3.3 to 3.9 us (15.6 us before). wakeup and the first code
+       after a reset release: see section 6.
+   * - R15
+     - Tracking, kT/C and offset cannot all be met by a passive diode
+     - serious
+     - A source follower regulates the input diode, and C_gh is a 25 by
+       25 um MIM (about 2.9 pF on gh with the held gates).
+     - input_loop: worst phase margin 55.1, 57.5 and 51.7 degrees at tt,
+       ss_cold and ff_hot over 0, 4, 8 and 16 uA. track_step: residue after
+       a 16 LSB step 0.12, 0.05 and 0.21 LSB, after a full-scale fall 1.15,
+       0.33 and 1.52 LSB. held_noise (estimate from .noise): 0.31, 0.26 and
+       0.33 LSB rms, against 0.2 LSB at ff_hot (missed, listed as
+       held_noise).
+   * - R16
+     - Gain sigma of 2.5 LSB overruns the 8 LSB limit
+     - serious
+     - The larger input pair.
+     - mirror_dc over 8 seeds: gain error mean and sigma -0.52 and
+       0.82 LSB at tt, -0.95 and 0.95 at ss_cold, -0.25 and 0.67 at ff_hot.
+       The converter rows: see section 6.
+   * - R17
+     - No room under isum at ss_cold for the MSB and b6 trials
+     - fatal at ss_cold
+     - Weak-inversion held pair and the MSB tracking code. The comparator's
+       diode is not widened (see the result).
+     - held_coupling as for R11. The drop at isum for a 9 uA excess is
+       0.181 V at ss_cold with the first-cut diode (comparator_cycle),
+       against 0.1 V. The kit's PMOS has a floor near 0.11 V for a tenfold
+       current at -40 C, and three wider diodes (down to 0.115 V) broke the
+       comparator's offset or recovery, so the held stack was given the
+       headroom instead (saturated down to 0.263 V at ss_cold, mirror_dc).
+       comparator_cycle at ss_cold still decides a recovery case wrong
+       (comparator_ss_cold).
+   * - R18
+     - Less gate on iref alone cannot settle in 1 us
+     - serious
+     - Regulated iref diode, gate area on the line cut from about 10,500 to
+       3,300 um2.
+     - bias_loop: phase margin 48.3, 46.1 and 45.6 degrees at tt, ss_cold
+       and ff_hot (row bias_loop_stability). Diode to master 0.30 % sigma
+       over 20 seeds at tt, against 0.25 %.
