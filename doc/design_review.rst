@@ -305,3 +305,123 @@ from the schematic with the ladder's extraction, in one
      - bias_loop: phase margin 48.3, 46.1 and 45.6 degrees at tt, ss_cold
        and ff_hot (row bias_loop_stability). Diode to master 0.30 % sigma
        over 20 seeds at tt, against 0.25 %.
+
+6. Converter rows after the changes
+===================================
+
+The table below gives the converter's rows from one
+``signoff run signoff/dahlix.toml`` after the changes of section 5, with the
+schematic blocks and the drawn ladder's extraction. The rows that stay open
+are listed in signoff/pending with their attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - State
+   * - staircase
+     - 1.5 LSB
+     - 1.00
+     - 24.2
+     - 1.72
+     - met at tt only
+   * - offset, 8 samples
+     - 4 LSB
+     - 0 to 3
+     - -5 to -1 in six samples, sample 7 clipped at 255, sample 5 without an operating point
+     - 0 to 3
+     - open at ss_cold
+   * - gain_error, 8 samples
+     - 8 LSB
+     - -2.3 to 3.4
+     - -100.6 to 2.3 in six samples, samples 5 and 7 as for offset
+     - -1.1 to 5.7
+     - open at ss_cold
+   * - wakeup
+     - 2 us
+     - 2.78
+     - 2.78
+     - at least 3.28
+     - open
+   * - first code after a reset release
+     - 1 LSB
+     - 5
+     - 2
+     - 5
+     - open (reset_wake)
+   * - input_loop_stability
+     - 45 deg
+     - 55.1
+     - 57.5
+     - 51.7
+     - met
+   * - bias_loop_stability
+     - 45 deg
+     - 48.3
+     - 46.1
+     - 45.6
+     - met
+
+At ss_cold the comparator decides a trial wrong after a near-balance or small
+rejection (comparator_ss_cold), which accounts for the staircase and for the
+-5 LSB offsets. Three ss_cold samples of the endpoints testbench needed the
+transient operating point, and sample 5 never left it.
+
+7. Crossings
+============
+
+Each block's shortest testbench was run once, outside CI, at the crossings of
+the specification's ranges (``make crossings``, review/crossings.toml, logs
+in build/review). The corners are ss at 1.62 V and 125 C (high R and C), ff
+at 1.62 V and 125 C (low R and C), ss_cold with low R and C, and ff_hot with
+high R and C. The table below gives the results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Testbench
+     - ss, 1.62 V, 125 C
+     - ff, 1.62 V, 125 C
+     - ss_cold, low R and C
+     - ff_hot, high R and C
+   * - bias_loop, phase margin
+     - 49.4 deg
+     - 45.5 deg
+     - 47.9 deg
+     - 48.6 deg
+   * - input_loop, phase margin
+     - 59.9 deg
+     - 56.2 deg
+     - 57.0 deg
+     - 52.8 deg
+   * - mirror_dc, offset and gain error
+     - -0.24, -0.23 LSB
+     - -0.20, -0.21 LSB
+     - -0.44, -0.63 LSB
+     - -0.11, -0.03 LSB
+   * - track_step, 16 LSB and full-scale residue
+     - 0.10, 1.71 LSB
+     - 0.08, 0.17 LSB
+     - 0.05, 0.45 LSB
+     - 0.20, 0.88 LSB
+   * - ladder_dc, full scale and largest weight error
+     - 15.936 uA, 0.007 LSB
+     - 15.936 uA, 0.005 LSB
+     - 15.938 uA, 0.019 LSB
+     - 15.936 uA, 0.005 LSB
+   * - comparator_cycle, decisions
+     - cycle 14 wrong, 24.4 ns
+     - all right, 22.4 ns
+     - all right, 18.5 ns
+     - all right, 25.3 ns
+
+Every block works at the crossings. The comparator's miss at ss, 1.62 V and
+125 C is kept as crossing_comparator in signoff/pending, and its decision
+times over 20 ns belong to comparator_ss_cold. The bias loop's 45.5 degrees
+at ff, 1.62 V and 125 C is inside the limit with little margin.
