@@ -50,7 +50,7 @@ layout: $(LADDER_GDS)
 # Main job: the staircase at the typical corner
 # ----------------------------------------------------------------------------
 
-run: cosim
+run: cosim layout
 	signoff sim signoff/dahlix.toml staircase --corner tt
 
 # ----------------------------------------------------------------------------

@@ -368,6 +368,43 @@ and 172 LSB high at ff_hot, and it takes 15.6 and 16.9 us to come within
 recovering with the iref gate's slow time constant, though the iref gate
 itself was not probed in that run. The row stays open.
 
+5.3 Converter at ss_cold after the changes
+------------------------------------------
+
+With the regulated input and bias, the converter at ss_cold mis-decides
+levels after small rejections (staircase codes 15 at 24 LSB and 31 at
+56 LSB, endpoint offsets of -5 LSB). The pattern is a near-balance or
+8 LSB rejection followed by a trial a few LSB the other way, which the
+comparator rejects as well. comparator_cycle shows the same at ss_cold
+(cycles 12 and 23), so the comparator's recovery is the cause, and it stays
+open.
+
+5.4 Operating point of mismatch samples at ss_cold
+--------------------------------------------------
+
+Three of the eight ss_cold endpoint samples needed ngspice's transient
+fallback for their operating point, and sample 5 repeated it until the run's
+30-minute limit. Two of those samples read gain errors of -100.6 and
+-36.6 LSB. Short runs of the same deck outside signoff converged by source
+stepping, so the failure was not reproduced in isolation, and no fix is in
+place.
+
+5.5 Supply testbenches ran twice
+--------------------------------
+
+The active and powerdown testbenches held a run command in their control
+section beside the deck's own transient, so each ran twice and printed two
+figures, the second with the controller model's state carried over (active
+current 93.1 and 110.4 uA). The run command was removed.
+
+5.6 Simulation time with the extracted ladder
+---------------------------------------------
+
+The ladder's extraction carries 812 devices (the ring of dummies included)
+and 843 capacitors, and a staircase run at tt took 11.4 minutes against about
+8.6 with the schematic. KLU, which runs those transients about 1.5 times
+faster with the same codes, is now set in the testbenches' common sources.
+
 6. Ladder layout
 ================
 

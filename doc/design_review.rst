@@ -370,7 +370,10 @@ are listed in signoff/pending with their attempts.
 At ss_cold the comparator decides a trial wrong after a near-balance or small
 rejection (comparator_ss_cold), which accounts for the staircase and for the
 -5 LSB offsets. Three ss_cold samples of the endpoints testbench needed the
-transient operating point, and sample 5 never left it.
+transient operating point, and sample 5 never left it. The endpoints
+testbench at ss_cold with the comparator's second cut (section 5, R17) read
+offsets of -5 to 1 LSB and gain errors of -100.6 to 5.7 LSB in six samples,
+with sample 7 again at code 255 and sample 5 stopped unfinished.
 
 7. Crossings
 ============

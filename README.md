@@ -58,34 +58,43 @@ d_cosim (rtl/dahlix_cosim.sv, built by `make cosim`).
 ## 2. Results
 
 The table below gives each row of the specification with its figure from one
-`signoff run signoff/dahlix.toml` of the current netlists. Every figure is
-from the schematic (transistors with estimated wire loads, the controller as
-a co-simulated model). No layout is drawn yet, so no figure is from an
-extracted layout.
+`signoff run signoff/dahlix.toml` of the current netlists. Every converter
+figure comes from the schematic blocks (transistors with estimated wire
+loads, the controller as a co-simulated model) with the drawn ladder's
+capacitance extraction. ladder_dnl is from the extracted ladder alone, in one
+`signoff run signoff/ladder.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| staircase_typical | 1.5 LSB | 0.60 | | | met |
-| staircase | 1.5 LSB | 0.60 | code 255 at 248 LSB | 1.00 | open |
-| offset, 8 samples | 4 LSB | -5 to 2 | -4 to 2 | -4 to 1 | open |
-| gain_error, 8 samples | 8 LSB | -3.4 to 4.6 | 3.4 to 21.7 | -3.4 to 3.4 | open |
-| wakeup | 2 us | at least 3.68 | at least 3.68 | at least 3.68 | open |
-| pd_current | 5 uA | | | 0.17 (avdd alone) | open until dvdd is included |
-| active_current | 200 uA | 67.3 (avdd alone) | | | open until dvdd is included |
-| input_loop_stability | 45 deg | 85.2 | 86.2 | 85.1 | met |
-| staircase_3msps (stretch) | 1.5 LSB | 0.93 | code 255 at 248 LSB | 0.93 | printed |
+| staircase_typical | 1.5 LSB | 1.00 | | | met |
+| staircase (extracted ladder) | 1.5 LSB | 1.00 | 24.2 | 1.72 | open |
+| offset, 8 samples | 4 LSB | 0 to 3 | -5 to -1 (six samples) | 0 to 3 | open at ss_cold |
+| gain_error, 8 samples | 8 LSB | -2.3 to 3.4 | -100.6 to 2.3 (six samples) | -1.1 to 5.7 | open at ss_cold |
+| wakeup | 2 us | 2.78 | 2.78 | at least 3.28 | open |
+| pd_current | 5 uA | | | 0.23 (avdd alone) | open until dvdd is included |
+| active_current | 200 uA | 93.1 (avdd alone) | | | open until dvdd is included |
+| input_loop_stability | 45 deg | 55.1 | 57.5 | 51.7 | met |
+| bias_loop_stability | 45 deg | 48.3 | 46.1 | 45.6 | met |
+| ladder_dnl, 8 samples (extracted ladder) | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.09 to 0.36 | met |
+| staircase_3msps (stretch) | 1.5 LSB | 5.22 | code 255 | 4.68 | printed |
 | dnl, sndr, model_agreement | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
-signoff/pending gives the reason for every open row. The input_loop testbench
-feeds the mirror from testbench current sources rather than from the bias
-block.
+At ss_cold the comparator decides a trial wrong after a near-balance or small
+rejection, which gives the staircase's and the offsets' misses there. Of the
+eight ss_cold endpoint samples, sample 7 reads code 255 and sample 5 stays in
+ngspice's operating-point fallback until the run's time limit.
+signoff/pending gives the reason and the attempts for every open row, and
+doc/design_review.rst the block runs behind them. The drawn unit's current
+mismatch is 1.1 to 1.2 % sigma (ladder_weights, weight0 over eight seeds).
 
 ## 3. Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design
 machines. It runs every testbench of signoff/dahlix.toml at the corners of the
-specification and holds each figure to its limit. Its last line is the
+specification and holds each figure to its limit, and for the drawn ladder
+(signoff/ladder.toml) it also requires a clean Magic DRC, an LVS match with
+netgen, and its rows on the extracted netlist. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which CI prints.
 
@@ -93,31 +102,40 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the controller model and converts the 16-level staircase at the typical corner, printing the codes |
+| `make run` | builds the controller model and the ladder's GDS and converts the 16-level staircase at the typical corner with the extracted ladder, printing the codes |
 | `make test` | installs the Python packages, builds from source, runs the unit tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 Other targets are `make review` (block testbenches at every corner, the
-30 ns pd pulse, the gate-line step, the held-output coupling with and
-without its cascode, and the seeded mismatch runs of the design review,
-logged in build/review) and
-`make tables` (the device tables under sizing/tables).
+30 ns pd pulse, the gate-line step, and the seeded mismatch runs of the
+design review, logged in build/review), `make crossings` (each block's
+shortest testbench at the crossings of the specification's ranges, logged in
+build/review), `make layout` (the ladder's GDS in build/gds) and `make tables`
+(the device tables under sizing/tables).
 
-Python packages come from PyPI (numpy, pytest). ngspice, Verilator, the
-SKY130 PDK and signoff are taken from the machine.
+Python packages come from PyPI (numpy, pytest, gdstk). ngspice, Verilator,
+Magic, netgen, the SKY130 PDK and signoff are taken from the machine.
 
 ## 4. CI runs
 
-One `make test` runs the testbenches below on 8 cores in about 28 minutes.
-Core-minutes are from the run recorded above.
+One `make test` on a clean clone ran the testbenches below on 8 cores in
+51 minutes, with `signoff run` on both configurations, and used 198 CPU-minutes in all. Core-minutes are
+the wall time of each ngspice run of that CI pass (one thread each), summed.
 
 | Bench | Corners | Samples | Core-minutes |
 |---|---|---|---|
-| staircase | tt, ss_cold, ff_hot | 1 | 25.9 |
-| staircase_fast | tt, ss_cold, ff_hot | 1 | 18.8 |
-| endpoints | tt, ss_cold, ff_hot | 8 | 65.6 |
-| wakeup | tt, ss_cold, ff_hot | 1 | 15.5 |
-| powerdown | ff_hot | 1 | 1.4 |
-| active | tt | 1 | 3.9 |
-| input_loop | tt, ss_cold, ff_hot | 1 | under 0.1 |
-| fault crossed_ladder_bits (staircase) | tt | 1 | 8.0 |
-| total | | | 139 |
+| staircase | tt, ss_cold, ff_hot | 1 | 30.6 |
+| staircase_fast | tt, ss_cold, ff_hot | 1 | 20.8 |
+| endpoints | tt, ss_cold, ff_hot | 8 | 116.4 |
+| wakeup | tt, ss_cold, ff_hot | 1 | 18.7 |
+| powerdown | ff_hot | 1 | 0.6 |
+| active | tt | 1 | 2.6 |
+| input_loop, bias_loop | tt, ss_cold, ff_hot | 1 | 1.2 |
+| fault crossed_ladder_bits (staircase) | tt | 1 | 11.7 |
+| ladder: DRC, LVS, extraction, ladder_weights and its fault | tt, ss_cold, ff_hot | 8 | 3.9 |
+| total | | | 206.5 |
+
+The total is over the 180 core-minutes that keep a two-core machine inside
+CI's 120 minutes with margin. Of the endpoints figure, 30 core-minutes are one
+ss_cold sample whose operating point never converges and which runs to the
+time limit (signoff/pending, ci_budget). Some runs of the pass shared the
+cores with other jobs, so the figures are upper bounds.
