@@ -6,7 +6,7 @@ import os
 
 import pya
 
-LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
