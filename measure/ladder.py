@@ -79,11 +79,12 @@ def unit_sigma(weights):
 
 
 def figures(weights):
+    dnl_worst = worst(dnl(weights))
     return [f"full_scale_lsb = {sum(weights):.5f}",
-            f"dnl_worst_lsb = {worst(dnl(weights)):.5f}",
+            f"dnl_worst_lsb = {dnl_worst:.5f}",
             f"inl_lsb = {abs(worst(inl(weights))):.5f}",
             f"unit_sigma_pct = {100 * unit_sigma(weights):.4f}",
-            f"dnl_lsb = {abs(worst(dnl(weights))):.5f}"]
+            f"dnl_lsb = {abs(dnl_worst):.5f}"]
 
 
 def main(arguments):
