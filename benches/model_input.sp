@@ -105,9 +105,12 @@ alter iinput dc = 0
 * Frames
 * ---------------------------------------------------------------------
 * A 1 ns grid, so the model bench reads each frame's held current at
-* its own time.
+* its own time. The step is capped at 1 ns: against a 0.5 ns cap the
+* held currents move by less than 0.004 LSB and the residues by less
+* than 5 % (tt, sample 1), in half the time; a 2 ns cap moves the
+* residues by 18 %.
 save i(eisum)
-tran 1n 22u 0 0.5n
+tran 1n 22u 0 1n
 let held = -i(eisum)
 linearize held
 wrdata model_input_held.txt held

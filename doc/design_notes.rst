@@ -722,3 +722,42 @@ $isunknown of a concatenation returns 1 in Icarus 13 even when every bit is
 known, so the testbench tests for unknown bits with a reduction xor. Icarus
 12 accepts no return from a task and no array literal, so the testbench
 uses neither and runs under both versions.
+
+10. Simulation time
+===================
+
+10.1 CI over its core-minutes
+-----------------------------
+
+The clean-clone CI run took 226 CPU-minutes on two cores (commit 44dde24)
+against 180. Of a transistor run, about 70 % of the time went into loading
+the matrix (1132 devices), and each accepted time point took 4 to 5 Newton
+iterations. ngspice prints "Reducing trtol to 1 for xspice 'A' devices": the
+co-simulated controller's XSPICE devices made the truncation-error test seven
+times tighter than in the block decks, and the default step cap equals the
+1 ns print step. ngspice's xtrtol variable puts trtol back to the analog
+default of 7, and the co-simulated decks now cap the step at 5 ns. The
+endpoints testbench at tt, sample 1, run alone by ngspice from the CI run's
+deck (one thread, idle machine), gave the following.
+
+==========================  ==========  ================  ===================
+Settings                    Time        Accepted points   Kept codes (8, 232)
+==========================  ==========  ================  ===================
+trtol 1, step cap 1 ns      139 s       10504             8, 227
+trtol 1, gear               218 s       13779             8, 227
+trtol 3, step cap 1 ns      123 s       7835              8, 227
+trtol 7, step cap 1 ns      102 s       6687              8, 227
+trtol 7, step cap 2 ns      97 s        5073              8, 227
+trtol 7, step cap 5 ns      89 s        4493              8, 227
+trtol 7, step cap 10 ns     87 s        4501              8, 227
+==========================  ==========  ================  ===================
+
+The first (discarded) frame at 232 LSB read 232 with trtol 7 and a 1 ns cap,
+and 231 in every other row. The staircase testbench at tt with trtol 7 and
+the 5 ns cap (signoff sim, schematic blocks with the extracted ladder) gave
+the same sixteen codes as the CI run of commit 9f668e1 (max_error_lsb 1.00)
+in 3.1 minutes. The 5 ns cap is kept below the 10 ns one, which saved little
+more. The model's input deck ran its 22 us transient with a 0.5 ns cap; a
+1 ns cap halves its time (47 s to 22 s) and moves the held currents by
+under 0.004 LSB and the residues by under 5 % (tt, sample 1), while a 2 ns
+cap moved the residues by 18 % and was not taken.
