@@ -72,7 +72,7 @@ xmi4  drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 p
 rtie  iin   fg      sky130_fd_pr__res_generic_m1 w=1 l=2 $ metal tie, the loop bench opens it
 xfol  fold  fg      gd   gd   sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ near weak inversion, low VGS for the iin headroom
 xfsw  fold  pd      avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a few mV at 30 uA
-xfsk  gd    ib_mcas fsrc avss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 25 to 28 uA from the 1 uA line over the three corners
+xfsk  gd    sink_gate fsrc avss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 25 to 28 uA from the 1 uA line over the three corners
 xfft  fsrc  pdb     avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ few mV at 30 uA
 
 * In power-down the cascodes are off and these switches make the follower
@@ -93,5 +93,16 @@ xmh4  drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 p
 xch   cdh   ib_mcas drh  avss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ equal to the input cascode
 xhs   isum  pdb     cdh  avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 mV drop at 38 uA
 xcgh  gh    avss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, near 2.9 pF on gh with the held gates
+
+* ---------------------------------------------------------------------
+* Follower sink filter
+* ---------------------------------------------------------------------
+* The sink copies the 1 uA ib_mcas line at about 27 times, so the line's
+* noise reached gd 27 times larger in current. The sink's gate now sits
+* behind an RC of about 20 ns. The capacitor is kept small because the
+* line charges it with 1 uA after a pd release. The two devices are placed
+* last, so the other devices keep their mismatch draws.
+xrsg  ib_mcas sink_gate avss sky130_fd_pr__res_high_po w=0.35 l=126 $ about 100 kohm at ff, 120 kohm at tt
+xcsg  sink_gate avss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF
 
 .ends dahlix_mirror

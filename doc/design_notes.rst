@@ -263,6 +263,65 @@ units reached 0.23 LSB but left weak inversion at ss_cold (gain error down to
 0.27 LSB but left 0.44 LSB after a 16 LSB step at ss_cold, and a wider switch
 with a larger MIM reached 0.31 LSB. None was kept, and the figure stays open.
 
+3.13 Cascode line noise through the follower sink
+-------------------------------------------------
+
+The follower's sink copies the 1 uA ib_mcas line at about 27 times, so the
+line's own noise and that of the bias block's feed reached gd 27 times
+larger in current, above the loop's bandwidth, where the loop cannot
+remove it. The largest contributions to the held-sample noise at full
+scale were found from the per-device figures of the model's input deck
+(.noise at ff_hot, 16 uA, bias block included, no mismatch, schematic).
+They are given in the following table, as shares of the total power and
+in LSB rms, before and after the change below.
+
+=======================================  ===============  ===============
+Source                                   Before           After
+=======================================  ===============  ===============
+Input pair (xmi1 to xmi4)                33 %, 0.285      39 %, 0.279
+Track switch, kT/C on gh                 19 %, 0.218      24 %, 0.217
+ib_mcas line through the follower sink   23 %, 0.238      8 %, 0.128
+Follower                                 9 %, 0.148       10 %, 0.143
+ib_ped line (bias sink, pedestal diode)  6 %, 0.124       8 %, 0.124
+Follower sink's own channel              3 %, 0.091       4 %, 0.087
+Input pedestal units                     2 %, 0.071       3 %, 0.070
+Total                                    0.496 LSB        0.447 LSB
+=======================================  ===============  ===============
+
+The sink's gate now sits behind about 100 kohm and 0.2 pF. A larger
+capacitor filters more, but the line charges it with its own 1 uA after a
+pd release. With 50 kohm and 1 pF the model bench read 0.43 to 0.44 LSB and
+44.81 to 45.07 dB at ff_hot (eight samples), but track_step's first sample
+after a release was 92, 1112 and 286 LSB off at tt, ss_cold and ff_hot,
+because the line then needed more than 1 us to recover (a probe of that
+testbench at tt). Among smaller filters, 200 kohm with 0.1 pF reached
+0.452 LSB and 25 kohm with 0.5 pF 0.438 LSB in the deck above, but the latter left the first sample after a release 0.23 to
+0.42 LSB off. The ib_ped line, copied 6 times into each pedestal, is a
+smaller share. A pedestal diode of six units fed with 6 uA from the bias
+block took it out of the deck above but moved the total only from 0.447 to
+0.442 LSB, because the faster line passes a wider band, so it was not kept
+for its 5 uA.
+
+The kept filter's figures are given in the following table against the
+same runs before the change (schematic). Rows with three figures are at
+tt, ss_cold and ff_hot, and the first three rows are from the model bench.
+
+======================================  ======================  ======================
+Figure                                  Before                  After
+======================================  ======================  ======================
+Held noise, ff_hot, 8 samples           0.493 to 0.503 LSB      0.441 to 0.453 LSB
+sndr_db, ff_hot, 8 samples              43.87 to 44.11 dB       44.66 to 44.85 dB
+Residue of a 16 LSB step, ff_hot        0.19 to 0.23 LSB        0.11 to 0.14 LSB
+input_loop margin                       55.1, 57.5, 51.7 deg    57.0, 59.5, 53.6 deg
+track_step 16 LSB residue               0.12, 0.05, 0.20 LSB    0.07, 0.02, 0.11 LSB
+track_step full-scale fall residue      1.15, 0.33, 1.52 LSB    0.57, 0.22, 0.21 LSB
+track_step error after a release        0.03, 0.02, 0.07 LSB    0.05, 0.04, 0.09 LSB
+======================================  ======================  ======================
+
+At tt the model bench reads 44.97 to 45.24 dB and 0.41 to 0.42 LSB over
+eight samples. The wakeup testbench at tt reads 3.23 us with the last code
+2 LSB low, as in the last CI run, and the staircase at tt reads 0.80 LSB.
+
 4. Comparator
 =============
 
