@@ -320,7 +320,8 @@ track_step error after a release        0.03, 0.02, 0.07 LSB    0.05, 0.04, 0.09
 
 At tt the model bench reads 44.97 to 45.24 dB and 0.41 to 0.42 LSB over
 eight samples. The wakeup testbench at tt reads 3.23 us with the last code
-2 LSB low, as in the last CI run, and the staircase at tt reads 0.80 LSB.
+2 LSB low, as in the last CI run, the staircase at tt reads 0.80 LSB, and
+the power-down current at ff_hot reads 4.90 uA.
 
 4. Comparator
 =============
