@@ -613,10 +613,83 @@ The model's staircase differs from the transistor staircase by one code at
 are one higher at the seven lowest levels, one lower from 136 to 216 LSB,
 and equal at 120, 232 and 248 LSB. The model's codes lie within 0.1 to
 0.4 LSB of a transition at most of these levels, so a bow of about 1 LSB in
-the transistor transfer that the model does not carry is enough. The held
-coupling during the MSB and b6 trials and the comparator's recovery after
-a rejection are both left out of the model, and neither has been tested as
-the cause yet.
+the transistor transfer that the model does not carry is enough. At ff_hot
+the transistor codes are 1 to 3 higher at every level but 120 LSB (2.13 LSB
+mean). Section 7.5 gives the two causes found.
+
+7.5 Sources of the model's difference
+-------------------------------------
+
+The staircase testbench was run at tt and ff_hot with the currents at isum
+saved (held branch, pedestal copy, ladder and comparator) along with isum,
+gd, gh and the bits (schematic blocks with the extracted ladder, same codes
+as the agreement runs). Each frame's held current was read at the end of
+its b0 trial, where isum is back near balance (0.712 to 0.720 V at tt),
+and compared with the
+model's held current for the same level. The differences are given in the
+following table, in LSB.
+
+============  ===================  ===================
+Levels (LSB)  tt                   ff_hot
+============  ===================  ===================
+8 to 88       +1.60 to +2.66       +1.48 to +1.85
+104           +0.78                +0.91
+120 to 248    -0.33 to +0.13       -0.12 to +0.23
+============  ===================  ===================
+
+The excess below mid-scale is set at the sampling edge. While the switch is
+closed the ladder stands on the tracking code (0x80), so below mid-scale
+it sources more than the held output sinks. isum then swings every cycle,
+from 0.63 V while the clamp acts (clk low) to 1.05 V while it does not
+(8 LSB level at tt), and the ladder's current collapses near the top of
+that swing. The swing moves gd and gh by 1 to 2.5 mV through the held
+stack, and the switch opens at the rising edge, just as isum starts to
+rise, so gh keeps part of the kick. Above mid-scale isum stays between
+0.55 and 0.69 V during tracking and the held current agrees within
+0.33 LSB. The model's input deck holds isum at balance while tracking and
+cannot see this term.
+
+The second cause is the comparator's decision inside the converter. With
+each frame's held current from the run above and the model's ladder, the
+decisive trials give the difference (held less ladder) at which a trial is
+kept. At tt, the b1 trials of the levels from 40 to 88 LSB, each after a
+rejected b2 trial, were rejected with the held current 0.35 to 0.87 LSB
+above the ladder, and the b0 trials change
+over between +0.02 and +0.18 LSB, where the model keeps every trial above
+-0.45 LSB. At ff_hot trials were kept down to -2.05 LSB, or about -1.4 LSB
+with the ladder's own error at those codes, against -0.58 LSB in the model.
+The ladder's current at the last trial agreed with the model within -0.15
+to +0.55 LSB at tt, and was 0.09 to 0.86 LSB below it at ff_hot.
+
+The model's comparator deck, run with a first cycle at another difference
+in place of the steady one, does not show this shift. Its threshold after
+the previous cycle's difference is given in the following table, in LSB
+(tt unless stated).
+
+======================  ==========  ==========  ==========  ==========
+isum load               after -2    after -1    after +1    after +2
+======================  ==========  ==========  ==========  ==========
+150 fF (deck's own)     -0.42       -0.42       -0.52       -0.52
+150 fF at ff_hot        -0.36       -0.39       -0.61       -0.64
+500 fF                  +0.20       -0.14       -0.98
+1.5 pF                  +2.42       +0.64       -3.05
+======================  ==========  ==========  ==========  ==========
+
+The decision depends strongly on how fast isum recovers. The extracted
+ladder puts only 86 to 88 fF on isum in an .ac run at tt with b7 on, so the
+deck's 150 fF is a fair small-signal load, and the slower recovery in the
+converter is likely to come from the large-signal events of a trial (the ladder's
+steering and the held drain moving with isum), which the deck does not
+carry. A deck that measures this term needs the extracted ladder (812 of
+the converter's 1132 devices) in a transient. The probe run above took
+about 1.8 s for each 100 ns at tt, so a bisection of that kind does not
+fit the model bench's time budget.
+
+As a check, and not as a model change, the model's ladder and comparator
+were given the transistor runs' own held currents. The staircase codes
+then differ by 0.69 LSB at tt and 1.19 LSB at ff_hot, against 0.81 and
+2.13 LSB, so the held term alone does not meet the 0.5 LSB row, and the
+comparator's term is needed as well. Neither term is in the model yet.
 
 8. Controller layout
 ====================
