@@ -751,6 +751,34 @@ then differ by 0.69 LSB at tt and 1.19 LSB at ff_hot, against 0.81 and
 2.13 LSB, so the held term alone does not meet the 0.5 LSB row, and the
 comparator's term is needed as well. Neither term is in the model yet.
 
+7.6 Clamp held on while tracking
+--------------------------------
+
+To remove the held kick of 7.5 at its source, the comparator's clamp was
+held on while the switch tracks, through a copy of track delayed by two
+long inverters, so that it released a few ns after the switch had opened.
+A probe run of the first four frames at tt showed the clamp holding until
+6 ns after the switch opened, but isum still rose by up to 80 mV in the
+2.5 ns between the clock edge and the switch opening, because the
+equalising pulse at the start of each reset pulls isum towards ref. gh
+moved by about 0.3 mV (1 LSB) in that interval. The runs are given in the
+following table (schematic blocks with the extracted ladder).
+
+=====================  ==========================================  ===========
+Run                    Codes that moved                            Figure
+=====================  ==========================================  ===========
+staircase, tt          8 LSB reads 8 (was 9), 40 LSB reads 43      2.85 LSB
+                       (was 41)
+staircase, ff_hot      40 LSB reads 43                             1.72 LSB
+agreement, tt          as the staircase                            0.875 LSB
+=====================  ==========================================  ===========
+
+The lowest level lost its kick, but the other levels below mid-scale kept
+theirs, and the 40 LSB level failed after a near-balance b3 trial, so the
+change broke staircase_typical and was not kept. Sampling before the
+equalising pulse would need the switch to open ahead of the comparator's
+clock edge, which moves the decision window of every bit cycle.
+
 8. Controller layout
 ====================
 
