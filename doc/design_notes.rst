@@ -779,6 +779,21 @@ change broke staircase_typical and was not kept. Sampling before the
 equalising pulse would need the switch to open ahead of the comparator's
 clock edge, which moves the decision window of every bit cycle.
 
+7.7 Agreement after the follower sink filter
+--------------------------------------------
+
+The follower sink's gate filter of 3.13 was made for noise, but it also
+moved the converter's codes. In the CI run of commit ce5989a the tt
+staircase reads 8, 24, 40 and so on up to 104 exactly, where the run of
+8511b0f read one code high at the seven lowest levels, and the agreement
+with the model is 0.25 LSB at tt (was 0.81) and 1.44 LSB at ff_hot (was
+2.13). The cascode line ib_mcas feeds both the held cascode's gate, which
+isum's swing reaches through that device's gate-drain capacitance, and the
+sink's gate, so the filter probably cut the kick's path to gd. No probe run
+has confirmed that path. At ff_hot the transistor codes are still 1 to 3
+above the model's at 14 of 16 levels, and at ss_cold they carry the
+comparator's wrong decisions, so the row stays open.
+
 8. Controller layout
 ====================
 

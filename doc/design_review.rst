@@ -73,7 +73,8 @@ The table below lists the findings of the first review.
        slack 0.302 ns at the slow corner, 5 % derate, with cmp's input
        window from the comparator bench. staircase at ff_hot with the
        flow's delays (signoff run): 2.00 LSB after endpoint correction
-       (1.00 LSB with the earlier estimates), so the row stays open there.
+       (1.00 LSB with the earlier estimates), and 1.38 LSB once the
+       follower sink's gate was filtered (CI run of commit ce5989a).
    * - R5
      - Supply rows leave out dvdd
      - serious
@@ -118,17 +119,21 @@ The table below lists the findings of the first review.
      - bias_dc over 8 seeds at tt (make review): master current 3.966 to
        3.986 uA, sigma 0.17 %. track_step: injection gain -0.10 %, -0.06 %
        and -0.07 %. endpoints (signoff run): gain error -3.4 to 4.6 LSB at
-       tt and -3.4 to 3.4 LSB at ff_hot, up to 21.7 LSB at ss_cold (row
-       gain_error open).
+       tt and -3.4 to 3.4 LSB at ff_hot, up to 21.7 LSB at ss_cold. In the
+       CI run of commit ce5989a it reads -5.7 to 8.0 LSB over the three
+       corners (row gain_error met, at its limit in two ff_hot samples).
    * - R9
      - The CI run does not fit 200 core-minutes
      - serious
      - Short endpoint bench, the fault aimed at the typical staircase, one
        build of the controller model.
-     - Missed. The clean-clone CI run now holds the model, the agreement,
-       the flow, the logic benches and two more faults, and took 122.6
-       minutes and 226 CPU-minutes on two cores, and 241 CPU-minutes on six
-       (README, section 4; ci_budget in signoff/pending).
+     - The clean-clone CI run holds the model, the agreement, the flow, the
+       logic benches and two more faults. It took 122.6 minutes and 226
+       CPU-minutes on two cores (commit 44dde24), over the budget. With
+       trtol back at 7 and a 5 ns step cap in the co-simulated testbenches
+       (design notes, section 10) it took 69.3 minutes and 121 CPU-minutes
+       on two cores (commit f6122b5) and 128 CPU-minutes on six (commit
+       ce5989a), README section 4.
    * - R10
      - isum's swing reaches gh through the held device's gate-drain
        capacitance
@@ -140,6 +145,12 @@ The table below lists the findings of the first review.
        ss_cold isum falls to 0.16 V while tracking, the cascode leaves
        saturation, and the error is 24.2 LSB with it and 62.8 LSB without.
        This is the cause of the open ss_cold staircase and gain rows.
+       Staircase runs with isum, gd and gh saved (design notes, section
+       7.5) showed a kick of 1.5 to 2.7 LSB kept on gh below mid-scale from
+       isum's swing at the sampling edge. With the follower sink's gate
+       filtered from the cascode line (section 3.13) the tt staircase
+       reads every level below mid-scale exactly (0.80 LSB, CI run of
+       commit ce5989a).
 
 3. Smaller points of the first review
 =====================================
@@ -332,10 +343,11 @@ from the schematic with the ladder's extraction, in one
 ===================================
 
 The table below gives the converter's rows from the clean-clone CI run of
-commit 8511b0f (``signoff run signoff/dahlix.toml``) after the changes of
-section 5, the routed controller's delays, the logic fixes and the bias
-block's line_slow chain fix (design notes, section 5.7), with the
-schematic blocks and the drawn ladder's extraction. The rows that stay open
+commit ce5989a (``signoff run signoff/dahlix.toml``) after the changes of
+section 5, the routed controller's delays, the logic fixes, the bias
+block's line_slow chain fix (design notes, section 5.7) and the follower
+sink's gate filter (design notes, section 3.13), with the schematic blocks
+and the drawn ladder's extraction. The rows that stay open
 are listed in signoff/pending with their attempts.
 
 .. list-table::
@@ -350,22 +362,22 @@ are listed in signoff/pending with their attempts.
      - State
    * - staircase
      - 1.5 LSB
-     - 1.00
+     - 0.80
      - 20.2
-     - 2.00
-     - met at tt only
+     - 1.38
+     - open at ss_cold
    * - offset, 8 samples
      - 4 LSB
      - 0 to 1
-     - -5 to -1 in seven samples, sample 8 at code 255
+     - -7 to -1
      - 0 to 3
      - open at ss_cold
    * - gain_error, 8 samples
      - 8 LSB
-     - -5.7 to 5.7
-     - -4.6 to 4.6 in seven samples, sample 8 as for offset
-     - 0 to 5.7
-     - open at ss_cold
+     - -5.7 to 6.9
+     - -4.6 to 2.3
+     - 0 to 8.0
+     - met
    * - wakeup
      - 2 us
      - 3.23
@@ -380,9 +392,9 @@ are listed in signoff/pending with their attempts.
      - open (reset_wake)
    * - input_loop_stability
      - 45 deg
-     - 55.1
-     - 57.5
-     - 51.7
+     - 57.0
+     - 59.5
+     - 53.6
      - met
    * - bias_loop_stability
      - 45 deg
@@ -393,11 +405,13 @@ are listed in signoff/pending with their attempts.
 
 At ss_cold the comparator decides a trial wrong after a near-balance or small
 rejection (comparator_ss_cold), which accounts for the staircase and for the
--5 LSB offsets. Every ss_cold endpoint sample now reaches its
-operating point without the transient fallback. The earlier run of
-section 5's design, with estimated bridge delays, read 1.72 LSB at ff_hot,
-offsets of -5 to -2 LSB at ss_cold and wake-up times of 2.78, 2.78 and at
-least 3.28 us.
+-5 and -7 LSB offsets. Every ss_cold endpoint sample reaches its
+operating point without the transient fallback, and with the sink filter
+every one converts its high level. The run of commit 8511b0f, before the
+filter, read 1.00 and 2.00 LSB at tt and ff_hot, and one ss_cold sample at
+code 255. The earlier run of section 5's design, with estimated bridge
+delays, read 1.72 LSB at ff_hot, offsets of -5 to -2 LSB at ss_cold and
+wake-up times of 2.78, 2.78 and at least 3.28 us.
 
 7. Crossings
 ============

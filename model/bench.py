@@ -10,8 +10,8 @@ from model import blocks, measures, spice
 from model.converter import LSB, SAMPLE_RATE
 
 RAMP_STEP_LSB = 1 / 64
-RAMP_START_LSB = -8
-RAMP_END_LSB = 264
+RAMP_START_LSB = -32
+RAMP_END_LSB = 288
 RECORD = 4096
 SIGNAL_BIN = 101
 LEVEL_DBFS = -1
@@ -20,7 +20,9 @@ MIDDLE = 8e-6
 
 def ramp_dnl(model):
     """DNL of the noiseless model over a ramp, one level a frame. The ramp
-    reaches past both ends of the range, so an offset keeps both end codes."""
+    reaches 32 LSB past both ends of the range, so an offset or a gain error
+    of a failing part still shows both end codes and the bench goes on to
+    its SNDR."""
     inputs = np.arange(RAMP_START_LSB, RAMP_END_LSB, RAMP_STEP_LSB) * LSB
     codes = model.convert_levels(inputs)
     return measures.dnl(inputs, codes)

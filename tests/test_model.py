@@ -168,6 +168,13 @@ def test_heavy_msb_gives_wide_code():
     assert values[126] == pytest.approx(2.28 / (1 + 1.28 / 254) - 1, abs=0.03)
 
 
+def test_large_offset_keeps_the_ramp_measurable():
+    early = converter.Comparator(half=LSB / 2, offset=20 * LSB, noise_rms=0.0)
+    from model.bench import ramp_dnl
+    values = ramp_dnl(ideal_converter(comparator=early))
+    assert np.max(np.abs(values)) < 0.05
+
+
 def test_residue_follows_the_step():
     model = ideal_converter()
     model.held.rise_fraction = np.full(5, 0.01)

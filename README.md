@@ -66,7 +66,7 @@ and SNDR.
 ## 2. Results
 
 The table below gives each row of the specification with its figure from the
-clean-clone CI run of commit 8511b0f (`signoff run` on both configurations).
+clean-clone CI run of commit ce5989a (`signoff run` on both configurations).
 Transistor figures come from the schematic blocks (transistors with estimated
 wire loads, the controller co-simulated from its RTL) with the drawn ladder's
 capacitance extraction. pd_current and active_current run the routed
@@ -75,33 +75,32 @@ ladder alone, and the model rows from the Python model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| staircase_typical | 1.5 LSB | 1.00 | | | transistors | met |
-| staircase | 1.5 LSB | 1.00 | 20.2 | 2.00 | transistors | open |
-| offset, 8 samples | 4 LSB | 0 to 1 | -5 to -1 in seven samples, one at code 255 | 0 to 3 | transistors | open at ss_cold |
-| gain_error, 8 samples | 8 LSB | -5.7 to 5.7 | -4.6 to 4.6 in seven samples | 0 to 5.7 | transistors | open at ss_cold |
+| staircase_typical | 1.5 LSB | 0.80 | | | transistors | met |
+| staircase | 1.5 LSB | 0.80 | 20.2 | 1.38 | transistors | open at ss_cold |
+| offset, 8 samples | 4 LSB | 0 to 1 | -7 to -1 | 0 to 3 | transistors | open at ss_cold |
+| gain_error, 8 samples | 8 LSB | -5.7 to 6.9 | -4.6 to 2.3 | 0 to 8.0 | transistors | met |
 | wakeup | 2 us | 3.23 | 2.73 | 2.73 | transistors | open |
 | pd_current | 5 uA | | | 4.90 (avdd 0.49, dvdd 4.42) | transistors, routed controller | met |
-| active_current | 200 uA | 111.4 (avdd 93.0, dvdd 18.4) | | | transistors, routed controller | met |
-| input_loop_stability | 45 deg | 55.1 | 57.5 | 51.7 | transistors | met |
+| active_current | 200 uA | 111.3 (avdd 93.0, dvdd 18.2) | | | transistors, routed controller | met |
+| input_loop_stability | 45 deg | 57.0 | 59.5 | 53.6 | transistors | met |
 | bias_loop_stability | 45 deg | 48.3 | 46.1 | 45.6 | transistors | met |
 | ladder_dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.09 to 0.36 | extracted ladder | met |
 | dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.10 to 0.37 | model | met |
-| sndr, 8 samples | 44 dB | 44.44 to 44.59 | 45.49 to 45.73 | 43.87 to 44.11 | model | open at ff_hot |
-| model_agreement | 0.5 LSB | 0.81 | 6.81 | 2.13 | model and transistors | open |
+| sndr, 8 samples | 44 dB | 44.97 to 45.24 | 45.80 to 46.01 | 44.66 to 44.85 | model | met |
+| model_agreement | 0.5 LSB | 0.25 | 6.81 | 1.44 | model and transistors | open |
 | logic_bench | 0 failures | 0 | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.302 and 0.134 | | | routed controller | met |
 | flow_violations | 0 | 0 | | | routed controller | met |
-| sndr_stretch, 8 samples | 47 dB | 44.44 to 44.59 | 45.49 to 45.73 | 43.87 to 44.11 | model | printed |
-| staircase_3msps (stretch) | 1.5 LSB | 5.22 | 50.4 | code 255 | transistors | printed |
+| sndr_stretch, 8 samples | 47 dB | 44.97 to 45.24 | 45.80 to 46.01 | 44.66 to 44.85 | model | printed |
+| staircase_3msps (stretch) | 1.5 LSB | 4.24 | code 255 | code 255 | transistors | printed |
 
 At ss_cold the comparator decides a trial wrong after a near-balance or small
-rejection, which gives the staircase's and the offsets' misses there, and
-one endpoint sample stalls at code 255. The planted held-finger fault cannot
-be judged while sndr is missed, so it stands in signoff/pending too. signoff/pending gives the reason and
-the attempts for every open row, and doc/design_review.rst the block runs
-behind them. The datasheet (doc/datasheet.rst) gives the characteristics as
-minimum, typical and maximum, with its curves drawn by `make datasheet`.
+rejection, which gives the staircase's and the offsets' misses there. Two
+ff_hot samples meet gain_error at its limit (8.0 LSB). signoff/pending gives the reason and the attempts for every
+open row, and doc/design_review.rst the block runs behind them. The datasheet
+(doc/datasheet.rst) gives the characteristics as minimum, typical and
+maximum, with its curves drawn by `make datasheet`.
 
 ## 3. Sign-off
 
@@ -136,46 +135,46 @@ netgen, the SKY130 PDK and signoff are taken from the machine.
 
 ## 4. CI runs
 
-`.ci/run` was run twice on clean clones beside the shared folder, at the
-same time on this 8-core machine: the six-core pass with an empty HOME, and
-the two-core pass with the HOME that an earlier pass had left (tool
-settings folders only). Both ended in exit 0,
-with SIGNOFF OPEN on signoff/dahlix.toml and SIGNOFF PASS on
-signoff/ladder.toml.
+`.ci/run` was run on clean clones beside the shared folder with an empty
+HOME, pinned with taskset on this 8-core machine: commit f6122b5 on two cores
+and commit ce5989a on six, at the same time on separate cores. Both ended in
+exit 0 with SIGNOFF PASS on signoff/ladder.toml. On signoff/dahlix.toml
+f6122b5 ended in SIGNOFF OPEN, and ce5989a in SIGNOFF FAIL: its follower
+sink filter met gain_error, whose pending row was then stale, and a fault
+run of the model bench stopped at its DNL ramp (both mended in the next
+commit).
 
 | Run | Commit | Cores | Wall time | CPU time of the whole run |
 |---|---|---|---|---|
-| two-core run (taskset) | 44dde24 | 2 | 122.6 min | 226 core-minutes |
-| six-core run (taskset) | 8511b0f | 6 | 51.9 min | 241 core-minutes |
+| two-core run (taskset) | f6122b5 | 2 | 69.3 min | 121 core-minutes |
+| six-core run (taskset) | ce5989a | 6 | 31.0 min | 128 core-minutes |
 
 The CPU time is user plus system time of `.ci/run` and everything it
-started (GNU time), builds and unit tests included. The two commits run the
-same benches, and 8511b0f adds four PMOS devices to the bias block, which
-lets three ss_cold model samples run to the end instead of stopping early.
-The table below gives the wall time of each run of the six-core pass,
-summed over the runs of each bench (one ngspice thread each), from the
-times of the files in its run folders.
+started (GNU time), builds and unit tests included. The converter
+testbenches run with ngspice's trtol at 7 and a 5 ns step cap (Dahlix design
+notes, section 10), which took the two-core run from 226 core-minutes and
+122.6 minutes (commit 44dde24) to the figures above. The table below gives
+the wall time of each run of the six-core pass, summed over the runs of each
+testbench (one ngspice thread each), from the times of the files in its run
+folders.
 
-| Bench | Corners | Samples | Core-minutes |
+| Testbench | Corners | Samples | Core-minutes |
 |---|---|---|---|
-| staircase | tt, ss_cold, ff_hot | 1 | 23.2 |
-| staircase_fast | tt, ss_cold, ff_hot | 1 | 22.3 |
-| endpoints | tt, ss_cold, ff_hot | 8 | 74.1 |
-| wakeup | tt, ss_cold, ff_hot | 1 | 18.9 |
-| powerdown | ff_hot | 1 | 2.7 |
-| active | tt | 1 | 7.4 |
-| input_loop, bias_loop | tt, ss_cold, ff_hot | 1 | 1.1 |
-| model | tt, ss_cold, ff_hot | 8 | 23.9 |
-| agreement | tt, ss_cold, ff_hot | 1 | 28.1 |
-| flow (built once by `make flow`), logic, logic_reset | | | about 2 |
-| fault crossed_ladder_bits (staircase) | tt | 1 | 7.5 |
-| fault short_held_finger (model) | tt, ss_cold, ff_hot | 8 | 22.9 |
+| staircase | tt, ss_cold, ff_hot | 1 | 9.3 |
+| staircase_fast | tt, ss_cold, ff_hot | 1 | 10.8 |
+| endpoints | tt, ss_cold, ff_hot | 8 | 29.7 |
+| wakeup | tt, ss_cold, ff_hot | 1 | 6.4 |
+| powerdown | ff_hot | 1 | 2.4 |
+| active | tt | 1 | 6.7 |
+| input_loop, bias_loop | tt, ss_cold, ff_hot | 1 | 0.9 |
+| model | tt, ss_cold, ff_hot | 8 | 16.3 |
+| agreement | tt, ss_cold, ff_hot | 1 | 13.2 |
+| flow (built once by `make flow`), logic, logic_reset, builds, unit tests | | | about 6, the rest of the CPU time |
+| fault crossed_ladder_bits (staircase) | tt | 1 | 4.1 |
+| fault short_held_finger (model) | tt, ss_cold, ff_hot | 8 | 18.5 |
 | fault long_boost_count (logic) | | | under 0.1 |
-| ladder: DRC, LVS, extraction, ladder_weights and its fault | tt, ss_cold, ff_hot | 8 | 2.6 |
-| total | | | about 237 |
+| ladder: DRC, LVS, extraction, ladder_weights and its fault | tt, ss_cold, ff_hot | 8 | 3.1 |
+| total | | | about 128 |
 
-Both figures are over the 180 core-minutes that keep a two-core machine
-inside CI's 120 minutes, and the two-core pass took 122.6 minutes. The two
-passes shared the machine's memory with each other, so both are upper
-bounds, but the margin is gone (ci_budget in signoff/pending). The endpoints
-testbench, at 24 runs of about 3 minutes, is the largest share.
+Both runs are inside the 180 core-minutes that keep a two-core machine within
+CI's 120 minutes.
