@@ -98,7 +98,7 @@ xcgh  gh    avss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, near 2.9 pF o
 * Follower sink filter
 * ---------------------------------------------------------------------
 * The sink copies the 1 uA ib_mcas line at about 27 times, so the line's
-* noise reached gd 27 times larger in current. The sink's gate now sits
+* noise would reach gd 27 times larger in current. The sink's gate sits
 * behind an RC of about 20 ns. The capacitor is kept small because the
 * line charges it with 1 uA after a pd release. The two devices are placed
 * last, so the other devices keep their mismatch draws.

@@ -66,7 +66,8 @@ and SNDR.
 ## 2. Results
 
 The table below gives each row of the specification with its figure from the
-clean-clone CI run of commit ce5989a (`signoff run` on both configurations).
+clean-clone CI run of commit ce5989a (`signoff run` on both configurations),
+whose figures the run of commit 00e614c repeats exactly.
 Transistor figures come from the schematic blocks (transistors with estimated
 wire loads, the controller co-simulated from its RTL) with the drawn ladder's
 capacitance extraction. pd_current and active_current run the routed
@@ -136,18 +137,20 @@ netgen, the SKY130 PDK and signoff are taken from the machine.
 ## 4. CI runs
 
 `.ci/run` was run on clean clones beside the shared folder with an empty
-HOME, pinned with taskset on this 8-core machine: commit f6122b5 on two cores
-and commit ce5989a on six, at the same time on separate cores. Both ended in
-exit 0 with SIGNOFF PASS on signoff/ladder.toml. On signoff/dahlix.toml
-f6122b5 ended in SIGNOFF OPEN, and ce5989a in SIGNOFF FAIL: its follower
-sink filter met gain_error, whose pending row was then stale, and a fault
-run of the model bench stopped at its DNL ramp (both mended in the next
-commit).
+HOME on this 8-core machine: commit f6122b5 on two cores and commit ce5989a
+on six, pinned with taskset and at the same time on separate cores, then
+commit 00e614c on all eight. Every run ended with SIGNOFF PASS on
+signoff/ladder.toml. On signoff/dahlix.toml f6122b5 and 00e614c ended in
+SIGNOFF OPEN with exit 0, and ce5989a in SIGNOFF FAIL: its follower sink
+filter met gain_error, whose pending row was then stale, and two fault runs
+of the model bench stopped at its DNL ramp. 00e614c mends both and gives the
+same figures as ce5989a, with all four planted faults caught.
 
 | Run | Commit | Cores | Wall time | CPU time of the whole run |
 |---|---|---|---|---|
 | two-core run (taskset) | f6122b5 | 2 | 69.3 min | 121 core-minutes |
 | six-core run (taskset) | ce5989a | 6 | 31.0 min | 128 core-minutes |
+| eight-core run | 00e614c | 8 | 29.9 min | 152 core-minutes |
 
 The CPU time is user plus system time of `.ci/run` and everything it
 started (GNU time), builds and unit tests included. The converter
@@ -176,5 +179,6 @@ folders.
 | ladder: DRC, LVS, extraction, ladder_weights and its fault | tt, ss_cold, ff_hot | 8 | 3.1 |
 | total | | | about 128 |
 
-Both runs are inside the 180 core-minutes that keep a two-core machine within
-CI's 120 minutes.
+Every run is inside the 180 core-minutes that keep a two-core machine within
+CI's 120 minutes. The eight-core figure is the highest because eight
+simulations share the machine's memory and caches at once.
