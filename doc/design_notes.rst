@@ -794,6 +794,19 @@ has confirmed that path. At ff_hot the transistor codes are still 1 to 3
 above the model's at 14 of 16 levels, and at ss_cold they carry the
 comparator's wrong decisions, so the row stays open.
 
+7.8 DNL ramp stopped on a failing part
+--------------------------------------
+
+Once sndr was met, signoff ran the planted held-finger fault, and two of its
+24 model runs (ff_hot samples 2 and 6, CI run of commit ce5989a) stopped
+with "the ramp starts at code 1, above code 0". The fault copies the input
+about 5 % high, so those samples read code 1 already at the ramp's first
+point, 8 LSB below zero input. The bench then printed no SNDR, and a run
+that gives no value is no catch. The DNL ramp now reaches 32 LSB past both
+ends of the range. The noiseless DNL of a normal part is unchanged, since
+the transition levels and the ramp's step are the same, and in the CI run
+of commit 00e614c every fault run printed its SNDR and the fault was caught.
+
 8. Controller layout
 ====================
 
