@@ -20,8 +20,7 @@
 Vpd pd 0 0
 Iin 0 iin PWL(0 {8*lsb} {tstep} {8*lsb} {tstep+1n} {232*lsb})
 
-* Steps of at most 5 ns; the configuration sets trtol back to 7 (xtrtol).
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 {step_cap}
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control

@@ -35,8 +35,7 @@ Iin 0 iin PWL(0 {8*lsb} {tstep+0*tframe} {8*lsb}
 + {tstep+13*tframe+1n} {232*lsb} {tstep+14*tframe} {232*lsb}
 + {tstep+14*tframe+1n} {248*lsb})
 
-* Steps of at most 5 ns; the configuration sets trtol back to 7 (xtrtol).
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 {step_cap}
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control

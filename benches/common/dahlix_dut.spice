@@ -10,6 +10,11 @@
 * clock to output (1.35 ns), which is the delay of the deck's d_cosim model.
 * The slow and fast corners give 1.50 and 0.51 ns of clock insertion.
 
+* The converter decks cap their transient step at step_cap. The
+* configuration sets trtol back to 7 (xtrtol), which the controller's
+* XSPICE devices would otherwise cut to 1.
+.param step_cap=5n
+
 .subckt dahlix_dut avdd avss dvdd dvss iin iref clk rst_n pd valid
 + code7 code6 code5 code4 code3 code2 code1 code0
 

@@ -22,6 +22,5 @@ Vpd pd_src 0 PWL(0 0 {tsleep} 0 {tsleep+0.5n} {vdd} {twake} {vdd} {twake+0.5n} 0
 Rpd pd_src pd 1k
 Iin 0 iin 12u
 
-* Steps of at most 5 ns; the configuration sets trtol back to 7 (xtrtol).
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 {step_cap}
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
