@@ -56,11 +56,12 @@ def stored_codes(waves, vdd):
     return result
 
 
-def staircase_error(codes, levels):
+def corrected_error(codes, levels, ends=(0, -1)):
     """Largest code error in LSB after endpoint correction.
 
-    The line through the first and last (level, code) points is taken as the
-    converter's own transfer, and each code is mapped back through it.
+    The line through the (level, code) points at the two indices in ends is
+    taken as the converter's own transfer, and each code is mapped back
+    through it.
     """
     codes = np.asarray(codes, dtype=float)
     levels = np.asarray(levels, dtype=float)
@@ -68,10 +69,13 @@ def staircase_error(codes, levels):
         raise CodeError(f"{codes.size} codes for {levels.size} levels")
     check_unclipped(codes)
 
-    slope = (codes[-1] - codes[0]) / (levels[-1] - levels[0])
+    low, high = ends
+    if levels[high] <= levels[low]:
+        raise CodeError("the end levels do not rise")
+    slope = (codes[high] - codes[low]) / (levels[high] - levels[low])
     if slope <= 0:
         raise CodeError("the end codes do not rise")
-    corrected = levels[0] + (codes - codes[0]) / slope
+    corrected = levels[low] + (codes - codes[low]) / slope
     return float(np.max(np.abs(corrected - levels)))
 
 

@@ -25,7 +25,7 @@ def staircase(path, vdd):
     values = [code for _, code in stored[:len(STAIRCASE_LEVELS)]]
     lines = [f"code_{index:02d} = {value}" for index, value in enumerate(values)]
     try:
-        error = code_figures.staircase_error(values, STAIRCASE_LEVELS)
+        error = code_figures.corrected_error(values, STAIRCASE_LEVELS)
     except code_figures.CodeError as failure:
         raise code_figures.CodeError(f"{failure} (codes {values})") from failure
     lines.append(f"max_error_lsb = {error:.4f}")

@@ -58,12 +58,12 @@ def test_code_between_levels_fails():
 # ----------------------------------------------------------------------------
 
 def test_ideal_staircase_has_no_error():
-    assert figures.staircase_error(LEVELS, LEVELS) == 0.0
+    assert figures.corrected_error(LEVELS, LEVELS) == 0.0
 
 
 def test_gain_and_offset_are_removed_and_one_wrong_code_is_kept():
     codes = case_codes("staircase_gain_offset.txt")
-    error = figures.staircase_error(codes, LEVELS)
+    error = figures.corrected_error(codes, LEVELS)
     # a code one high at gain 0.9 reads 1 / 0.9 LSB at the input, within rounding
     assert 0.6 < error < 1.7
 
@@ -71,7 +71,7 @@ def test_gain_and_offset_are_removed_and_one_wrong_code_is_kept():
 def test_half_gain_doubles_a_code_error():
     codes = [level // 2 for level in LEVELS]
     codes[7] += 1
-    assert figures.staircase_error(codes, LEVELS) == pytest.approx(2.0, abs=0.05)
+    assert figures.corrected_error(codes, LEVELS) == pytest.approx(2.0, abs=0.05)
 
 
 def test_worst_error_is_found_in_both_orders():
@@ -81,18 +81,18 @@ def test_worst_error_is_found_in_both_orders():
     second = list(LEVELS)
     second[3] -= 2
     second[9] += 1
-    assert figures.staircase_error(first, LEVELS) == pytest.approx(2.0)
-    assert figures.staircase_error(second, LEVELS) == pytest.approx(2.0)
+    assert figures.corrected_error(first, LEVELS) == pytest.approx(2.0)
+    assert figures.corrected_error(second, LEVELS) == pytest.approx(2.0)
 
 
 def test_falling_staircase_fails():
     with pytest.raises(figures.CodeError):
-        figures.staircase_error(list(reversed(LEVELS)), LEVELS)
+        figures.corrected_error(list(reversed(LEVELS)), LEVELS)
 
 
 def test_short_staircase_fails():
     with pytest.raises(figures.CodeError):
-        figures.staircase_error(LEVELS[:2], LEVELS[:2])
+        figures.corrected_error(LEVELS[:2], LEVELS[:2])
 
 
 # ----------------------------------------------------------------------------
