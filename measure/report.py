@@ -6,6 +6,7 @@ import os
 import sys
 
 from measure import codes as code_figures
+from measure import random_levels as level_draw
 from measure.waves import WaveError, read_wrdata
 
 STAIRCASE_LEVELS = [16 * step + 8 for step in range(16)]
@@ -28,6 +29,30 @@ def staircase(path, vdd):
         error = code_figures.corrected_error(values, STAIRCASE_LEVELS)
     except code_figures.CodeError as failure:
         raise code_figures.CodeError(f"{failure} (codes {values})") from failure
+    lines.append(f"max_error_lsb = {error:.4f}")
+    return lines
+
+
+def random_levels(path, vdd):
+    stored = bench_codes(path, vdd)
+    frames = level_draw.FRAME_LEVELS
+    if len(stored) < len(frames):
+        raise code_figures.CodeError(f"{len(stored)} codes stored, {len(frames)} expected")
+    values = [code for _, code in stored[:len(frames)]]
+
+    code_low = values[level_draw.LOW_FRAME]
+    code_high = values[level_draw.HIGH_FRAME]
+    drawn = values[level_draw.FIRST_RANDOM_FRAME:]
+    codes = [code_low, code_high, *drawn]
+    levels = [*level_draw.END_LEVELS, *level_draw.LEVELS]
+    try:
+        error = code_figures.corrected_error(codes, levels, ends=(0, 1))
+    except code_figures.CodeError as failure:
+        raise code_figures.CodeError(f"{failure} (codes {values})") from failure
+
+    lines = [f"code_low = {code_low}", f"code_high = {code_high}"]
+    for index, (code, level) in enumerate(zip(drawn, level_draw.LEVELS)):
+        lines += [f"code_{index:02d} = {code}", f"level_{index:02d} = {level:.3f}"]
     lines.append(f"max_error_lsb = {error:.4f}")
     return lines
 
@@ -58,7 +83,8 @@ def wakeup(path, vdd, sleep, release):
             f"wake_us = {wake * 1e6:.4f}"]
 
 
-BENCHES = {"staircase": staircase, "endpoints": endpoints, "wakeup": wakeup}
+BENCHES = {"staircase": staircase, "random_levels": random_levels, "endpoints": endpoints,
+           "wakeup": wakeup}
 
 
 def main(arguments):

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from measure import codes as figures
+from measure import random_levels as draw
 from measure import report
 from measure.waves import WaveError, read_wrdata
 
@@ -93,6 +94,118 @@ def test_falling_staircase_fails():
 def test_short_staircase_fails():
     with pytest.raises(figures.CodeError):
         figures.corrected_error(LEVELS[:2], LEVELS[:2])
+
+
+# ----------------------------------------------------------------------------
+# Random levels after endpoint correction
+# ----------------------------------------------------------------------------
+
+ENDS = list(draw.END_LEVELS)
+RANDOM = ENDS + draw.LEVELS
+
+
+def random_error(codes, levels=RANDOM):
+    return figures.corrected_error(codes, levels, ends=(0, 1))
+
+
+def test_committed_include_matches_the_draw():
+    assert draw.INCLUDE.read_text() == draw.include_text()
+
+
+def test_draw_is_continuous_and_clear_of_the_end_codes():
+    assert len(draw.LEVELS) == 24
+    assert all(6 <= level <= 250 for level in draw.LEVELS)
+    assert not any(level == round(level) for level in draw.LEVELS)
+
+
+def test_ideal_quantiser_reads_its_rounding_alone():
+    codes = [round(level) for level in RANDOM]
+    worst = max(abs(round(level) - level) for level in draw.LEVELS)
+    assert random_error(codes) == pytest.approx(worst, abs=1e-9)
+    assert 0.4 < worst <= 0.5
+
+
+def test_gain_and_offset_are_removed():
+    # gain 7/8 and offset +3 put both end levels on whole codes
+    read = [3 + 0.875 * level for level in RANDOM]
+    codes = [round(value) for value in read]
+    worst = max(abs(round(value) - value) for value in read) / 0.875
+    assert codes[:2] == [10, 220]
+    assert random_error(codes) == pytest.approx(worst, abs=1e-9)
+
+
+def test_code_two_high_at_the_last_frame_reads_two():
+    levels = ENDS + [100.25, 150.25, 200.25]
+    codes = [8, 248, 100.25, 150.25, 202.25]
+    assert random_error(codes, levels) == pytest.approx(2.0)
+
+
+def test_code_error_scales_with_the_inverse_gain():
+    levels = ENDS + [100.0, 150.0, 200.0]
+    codes = [4 + 0.5 * level for level in levels]
+    codes[3] -= 2
+    assert random_error(codes, levels) == pytest.approx(4.0)
+
+
+def test_negative_offset_is_removed():
+    levels = ENDS + [100.0, 150.0, 200.0]
+    codes = [level - 5 for level in levels]
+    codes[2] += 2
+    assert random_error(codes, levels) == pytest.approx(2.0)
+
+
+def test_worst_random_error_is_found_in_both_orders():
+    levels = ENDS + [60.0, 120.0, 180.0, 240.0]
+    first = list(levels)
+    first[2] += 1
+    first[5] -= 3
+    second = list(levels)
+    second[2] -= 3
+    second[5] += 1
+    assert random_error(first, levels) == pytest.approx(3.0)
+    assert random_error(second, levels) == pytest.approx(3.0)
+
+
+def test_too_few_random_codes_fail():
+    with pytest.raises(figures.CodeError):
+        random_error(ENDS, ENDS)
+    with pytest.raises(figures.CodeError):
+        random_error(ENDS + [100], ENDS + [100.0, 200.0])
+
+
+def test_clipped_random_code_fails():
+    codes = [round(level) for level in RANDOM]
+    codes[5] = 0
+    with pytest.raises(figures.CodeError):
+        random_error(codes)
+
+
+def test_swapped_end_levels_fail():
+    with pytest.raises(figures.CodeError):
+        figures.corrected_error([8, 248, 100], [248.0, 8.0, 100.0], ends=(0, 1))
+
+
+def test_report_prints_random_levels_of_an_ideal_run():
+    lines = report.random_levels(CASES / "random_levels_ideal.txt", VDD)
+    worst = max(abs(round(level) - level) for level in draw.LEVELS)
+    assert lines[:2] == ["code_low = 8", "code_high = 248"]
+    assert "code_00 = 131" in lines and "level_00 = 130.884" in lines
+    assert "code_23 = 245" in lines and "level_23 = 245.300" in lines
+    assert lines[-1] == f"max_error_lsb = {worst:.4f}"
+
+
+def test_report_drops_the_settling_frame():
+    ideal = report.random_levels(CASES / "random_levels_ideal.txt", VDD)
+    settling = report.random_levels(CASES / "random_levels_settling.txt", VDD)
+    assert settling == ideal
+
+
+@pytest.mark.parametrize("name", ["random_levels_short.txt", "random_levels_clipped.txt",
+                                  "random_levels_garbled.txt", "no_such_file.txt"])
+def test_report_fails_on_a_bad_random_run(name, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert report.main(["random_levels", str(CASES / name)]) == 1
+    assert "max_error_lsb" not in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------------
