@@ -92,6 +92,22 @@ ccmp   cmp   0  5f
 set num_threads=1
 save v(clk) v(isum) v(xc.ref) v(xc.rst) v(cmp) v(xc.sa_n) v(xc.sb_n) v(avdd) i(vavdd)
 
+* ----------------------------------------------------------------------------
+* reset source offset
+* ----------------------------------------------------------------------------
+* The review's offset runs set source_offset_mv. It is added to the device's
+* own delvto, which holds its corner and mismatch shifts, and it raises a
+* diode's node by about as much. The ref diode stands in for the source.
+set shifted = m.xc.xpdr.msky130_fd_pr__pfet_01v8
+let shift = 0
+if $?source_offset_mv
+  let shift = $source_offset_mv
+end
+if shift ne 0
+  let vto = @{$shifted}[delvto] + shift * 1e-3
+  alter @{$shifted}[delvto] = vto
+end
+
 * settled isum from -1.25 to +1.25 LSB of bench current, clock low
 dc vset -0.078125 0.078125 0.015625
 let settled = v(isum)
@@ -287,6 +303,7 @@ echo "msb_drop_v = $&drop"
 echo "release_error_lsb = $&release_error"
 echo "recovery_wrong = $&recovery_wrong"
 echo "recovery_wrong_own = $&recovery_mistaken"
+echo "source_offset_mv = $&shift"
 .endc
 
 .end
