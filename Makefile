@@ -123,6 +123,11 @@ review: cosim layout
 		$(call review_run,review/blocks.toml,$$bench,$$corner,--samples 8,$$bench.$$corner.samples); \
 	done; done
 	@$(call review_run,review/blocks.toml,bias_dc,tt,--samples 8,bias_dc.tt.samples)
+	@for corner in $(CORNERS); do for offset in "1 up" "-1 down"; do \
+		set -- $$offset; \
+		$(call review_run,review/blocks.toml,comparator_cycle,$$corner,-D source_offset_mv=$$1,comparator_cycle.$$corner.source_$$2); \
+	done; done
+	@$(call review_run,review/blocks.toml,reset_source_op,ss_cold,,reset_source_op.ss_cold)
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, once outside CI
