@@ -10,7 +10,8 @@ vavdd  avdd  0  {vdd}
 vbias  vb    0  {vdd}
 ibias  vb    ib_cmp  pwl(0 1u 6251n 1u 6251.5n 0)
 
-vclk   clkin 0  pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
+vclk   clkp  0  pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
+vhigh  clkin clkp dc 0
 rclk   clkin clk  1k
 vpd    pdin  0  pwl(0 0 6251n 0 6251.5n {vdd})
 rpd    pdin  pd   1k
@@ -97,18 +98,25 @@ save v(clk) v(isum) v(xc.ref) v(xc.rst) v(cmp) v(xc.sa_n) v(xc.sb_n) v(avdd) i(v
 * ----------------------------------------------------------------------------
 * The review's offset runs set source_offset_mv. It is added to the device's
 * own delvto, which holds its corner and mismatch shifts, and it raises a
-* diode's node by about as much. The ref diode stands in for the source.
-set shifted = m.xc.xpdr.msky130_fd_pr__pfet_01v8
+* diode's node by about as much, so all five replica diodes are shifted.
 let shift = 0
 if $?source_offset_mv
   let shift = $source_offset_mv
 end
 if shift ne 0
-  let vto = @{$shifted}[delvto] + shift * 1e-3
-  alter @{$shifted}[delvto] = vto
+  foreach device xprep0 xprep1 xprep2 xprep3 xprep4
+    let vto = @m.xc.{$device}.msky130_fd_pr__pfet_01v8[delvto] + shift * 1e-3
+    alter @m.xc.{$device}.msky130_fd_pr__pfet_01v8[delvto] = vto
+  end
 end
 
-* settled isum from -1.25 to +1.25 LSB of bench current, clock low
+* The DC sweeps hold the clock high. With the clock low the latch decides and
+* the reset switch would hold isum on the source.
+op
+let supply = v(avdd)
+alter vhigh dc = $&supply
+
+* settled isum from -1.25 to +1.25 LSB of bench current, clock high
 dc vset -0.078125 0.078125 0.015625
 let settled = v(isum)
 let apart = v(isum) - v(xc.ref)
@@ -116,6 +124,7 @@ let apart = v(isum) - v(xc.ref)
 * isum drop from I_b to I_b + 9 uA in the diode
 dc idrop 0 9u 9u
 let drop = v(isum)[0] - v(isum)[1]
+alter vhigh dc = 0
 
 tran 0.05n 6850n 0 0.2n
 meas tran vsupply find v(avdd) at=10n

@@ -24,14 +24,10 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * devices of the source
 * ----------------------------------------------------------------------------
-* Instance names inside the comparator, by kind. The isum diode and its sinks
-* stand in until the source is drawn into the cell.
-set pdevices = ( xpdi )
-set ndevices = ( xnsum0  xnsum1  xnsum2  xnsum3  xnsum4  xnsum5  xnsum6  xnsum7
-+                xnsum8  xnsum9  xnsum10 xnsum11 xnsum12 xnsum13 xnsum14 xnsum15
-+                xnsum16 xnsum17 xnsum18 xnsum19 xnsum20 xnsum21 xnsum22 xnsum23
-+                xnsum24 xnsum25 xnsum26 xnsum27 xnsum28 xnsum29 xnsum30 xnsum31
-+                xnsum32 )
+* Instance names inside the comparator, by kind. The switches to isum are
+* open with the clock high and are left out.
+set pdevices = ( xpcp xprep0 xprep1 xprep2 xprep3 xprep4 )
+set ndevices = ( xnrd xnrs0 xnrs1 xnrs2 xnrs3 xnrs4 xnrs5 xnrs6 xnrs7 xnrs8 xnrs9 )
 
 op
 

@@ -112,13 +112,41 @@ xnref31   ref    ib_cmp avss   avss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=
 * ----------------------------------------------------------------------------
 * diode inputs and mirrors to the latch
 * ----------------------------------------------------------------------------
-xpdi      isum   isum   avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ gm/ID 15, 16 um2 for offset, isum 0.42 V at ss_cold
-xpma      a      isum   avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xpdr      ref    ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ equal to the isum diode
-xpmb      b      ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpdi      isum   isum   avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ gm/ID 16, L 1 so C_isum / g_m stays near 11 ns
+xpma      a      isum   avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpdr      ref    ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ equal to the isum diode, carries I_b alone
+xpmb      b      ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* isum to ref at the start of each reset, so isum starts from balance
-xneq      isum   eq     ref    avss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ short, a few kohm
+* ----------------------------------------------------------------------------
+* reset source for isum, a replica of the diode at 20 times its width
+* ----------------------------------------------------------------------------
+* rep sits at ref's voltage with 20 times its g_m and no input pair. It sinks
+* up to 20 I_b and sources freely, and ref sees only static gates.
+xpcp      nrd    ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 2 I_b copy of ref
+xnrd      nrd    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ same device as each sink, so narrow width cancels
+xnrs0     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 2 I_b each
+xnrs1     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnrs2     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnrs3     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnrs4     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnrs5     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnrs6     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnrs7     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnrs8     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnrs9     rep    nrd    avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnrpd     nrd    pd     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ replica off
+xprep0    rep    rep    avdd   avdd  sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6  $ density of xpdi
+xprep1    rep    rep    avdd   avdd  sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xprep2    rep    rep    avdd   avdd  sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xprep3    rep    rep    avdd   avdd  sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xprep4    rep    rep    avdd   avdd  sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6
+
+* isum to rep from the decision to the end of the next reset pulse
+* Rejections lift isum by up to 0.3 V, which rep can only take back at 20 I_b,
+* so isum is returned as soon as the latch has decided. The new trial then
+* settles free from the end of the pulse to the latch release.
+xnsw      isum   rs     rep    avss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kohm, about 1 fC into isum
+xpsw      isum   rs_n   rep    avdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conducts where isum is high, at ff_hot
 
 * ----------------------------------------------------------------------------
 * latch and reset to vcm
@@ -132,7 +160,7 @@ xnra      a      rst    vcm    avss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 
 xnrb      b      rst    vcm    avss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * vcm replica at the latch current
-xpvc      vcm    ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ I_b, as each latch side
+xpvc      vcm    ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ I_b, as each latch side
 xnvc      vcm    vcm    avss   avss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
@@ -142,8 +170,8 @@ xnvc      vcm    vcm    avss   avss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=
 * threshold follows vcm over the corners and it draws nothing after the decision.
 xnda      ya     b      avss   avss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xndb      yb     a      avss   avss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpda      ya     ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ I_b/4 load
-xpdb      yb     ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpda      ya     ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ I_b/4 load
+xpdb      yb     ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnya      ya     rst    avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnyb      yb     rst    avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -166,7 +194,7 @@ xion      cmp    qb     avss   avss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.
 xiop      cmp    qb     avdd   avdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * ----------------------------------------------------------------------------
-* clock, reset and equalising pulse
+* clock, latch reset and isum reset pulse
 * ----------------------------------------------------------------------------
 xgrsn1    rst_n  clk    avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgrsn2    rst_n  pd     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -174,40 +202,27 @@ xgrsp1    rst_n  clk    nrs    avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 xgrsp2    nrs    pd     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xirsn     rst    rst_n  avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xirsp     rst    rst_n  avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Two long inverters set the equalising pulse to a few ns. A longer pulse lets
-* a large new trial drag ref away from balance at ss_cold.
-xid1n     d1     rst    avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xid1p     d1     rst    avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xid2n     d2     d1     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xid2p     d2     d1     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Two long inverters set the reset pulse on isum. It must outlast the bit
+* drivers' switching after the rising edge and leave isum 1.5 time constants.
+xid1n     d1     rst    avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xid1p     d1     rst    avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xid2n     d2     d1     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xid2p     d2     d1     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgeqn1    eq     rst_n  avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgeqn2    eq     d2     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgeqp1    eq     rst_n  neqp   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xgeqp2    neqp   d2     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ----------------------------------------------------------------------------
-* clamp on isum
-* ----------------------------------------------------------------------------
-* After a rejected trial the clamp pulls isum back until the diode carries about
-* 0.85 I_b again, so the next trial starts near balance.
-xpkc      kp     isum   avdd   avdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copies (I_b + d)/2
-xnkd      kp     kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ small, kp follows the copy
-xnkm0     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sinks I_b + d
-xnkm1     k      kp     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpkr      k      ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=6.8 l=2 ad=1.97 as=1.97 pd=14.2 ps=14.2  $ 0.85 I_b into k
-xnkk      k      k      avss   avss  sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ bounds k, damps the loop
-* The clamp works while clk is low and through the equalising pulse, and is held
-* off for the rest of clk high. Acting on a trial that is settling, it rings at
-* ff_hot and can flip the decision.
-xgkon1    koff   rst_n  avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgkon2    koff   eq     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgkop1    koff   rst_n  nko    avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgkop2    nko    eq     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnkoff    k      koff   avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp off
-xncl      isum   k      avss   avss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ short, sinks the 16 uA excess
-
-* Gate capacitance on ref evens the two diode nodes, counting the other
-* blocks' 150 fF on isum, so both recover alike after a large trial.
-xpcr      avdd   ref    avdd   avdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 20 fF
+* reset switch on from the decision, or through the pulse
+xgdn1     done   sa_n   ndn    avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgdn2     ndn    sb_n   avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgdp1     done   sa_n   avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgdp2     done   sb_n   avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgrn1     rs_n   eq     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgrn2     rs_n   done   avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgrp1     rs_n   eq     nrsp   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xgrp2     nrsp   done   avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xirn      rs     rs_n   avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xirp      rs     rs_n   avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .ends dahlix_comparator
