@@ -9,18 +9,26 @@ import numpy as np
 
 SEED          = 1
 RANDOM_FRAMES = 24
-RANGE_LSB     = (6.0, 250.0)
+RANGE_LSB     = (6, 250)
 END_LEVELS    = (8.0, 248.0)
 DECIMALS      = 3
+GRID          = (16, 8)
 
 INCLUDE = Path(__file__).resolve().parent.parent / "benches" / "common" / "random_levels.spice"
 COMMAND = "python3 -m measure.random_levels"
 
 
+# Levels sit on code centres, so an ideal converter reads no error and the
+# figure holds decision errors alone, as the staircase's does. Centres on the
+# staircase's own grid (16k + 8) are drawn again.
 def draw():
     generator = np.random.default_rng(SEED)
-    levels = generator.uniform(*RANGE_LSB, RANDOM_FRAMES)
-    return [round(float(level), DECIMALS) for level in levels]
+    levels = []
+    while len(levels) < RANDOM_FRAMES:
+        level = int(generator.integers(RANGE_LSB[0], RANGE_LSB[1] + 1))
+        if level % GRID[0] != GRID[1]:
+            levels.append(float(level))
+    return levels
 
 
 LEVELS = draw()

@@ -112,17 +112,23 @@ def test_committed_include_matches_the_draw():
     assert draw.INCLUDE.read_text() == draw.include_text()
 
 
-def test_draw_is_continuous_and_clear_of_the_end_codes():
+def test_draw_is_on_code_centres_off_the_grid_and_clear_of_the_end_codes():
     assert len(draw.LEVELS) == 24
     assert all(6 <= level <= 250 for level in draw.LEVELS)
-    assert not any(level == round(level) for level in draw.LEVELS)
+    assert all(level == round(level) for level in draw.LEVELS)
+    assert not any(level % 16 == 8 for level in draw.LEVELS)
+    assert len(set(draw.LEVELS)) > 20
 
 
-def test_ideal_quantiser_reads_its_rounding_alone():
+def test_ideal_quantiser_reads_no_error():
     codes = [round(level) for level in RANDOM]
-    worst = max(abs(round(level) - level) for level in draw.LEVELS)
-    assert random_error(codes) == pytest.approx(worst, abs=1e-9)
-    assert 0.4 < worst <= 0.5
+    assert random_error(codes) == 0.0
+
+
+def test_one_code_off_by_one_reads_one():
+    codes = [round(level) for level in RANDOM]
+    codes[7] -= 1
+    assert random_error(codes) == pytest.approx(1.0)
 
 
 def test_gain_and_offset_are_removed():
@@ -187,11 +193,10 @@ def test_swapped_end_levels_fail():
 
 def test_report_prints_random_levels_of_an_ideal_run():
     lines = report.random_levels(CASES / "random_levels_ideal.txt", VDD)
-    worst = max(abs(round(level) - level) for level in draw.LEVELS)
     assert lines[:2] == ["code_low = 8", "code_high = 248"]
-    assert "code_00 = 131" in lines and "level_00 = 130.884" in lines
-    assert "code_23 = 245" in lines and "level_23 = 245.300" in lines
-    assert lines[-1] == f"max_error_lsb = {worst:.4f}"
+    assert "code_00 = 121" in lines and "level_00 = 121.000" in lines
+    assert "code_23 = 206" in lines and "level_23 = 206.000" in lines
+    assert lines[-1] == "max_error_lsb = 0.0000"
 
 
 def test_report_drops_the_settling_frame():
