@@ -31,8 +31,10 @@ rpd    pdin  pd   1k
 * 8, 4 and 2 uA, after a rejection by 16 uA, and after one to three acceptances
 * by 8, 4 and 2 uA. From cycle 83 a slow ramp crosses the threshold from 3 LSB
 * below to 2 LSB above for the offset.
-* The held output and the ladder lose their current within about 0.1 V of the
-* rails, as their own output devices do.
+* The held output loses its current within about 0.1 V of avss, as its own
+* output device does. The ladder's excess reaches isum through an NMOS switch
+* like the MSB's, with its gate at avdd, so isum rises only as far as the
+* ladder's own steering lets it.
 cisum  isum  0  150f
 vset   set   0  dc 0 pwl(
 + 0n 4              51n 4             51.5n 4           101n 4
@@ -79,8 +81,10 @@ vset   set   0  dc 0 pwl(
 + 4051.5n 2         4101n 2           4101.5n -0.0625   4151n -0.0625
 + 4151.5n -0.21875  6201n 0.1015625   6251n 0.1015625   6251.5n 0
 + )
-bbench isum  0  i = 1u * (v(set) > 0 ? v(set) * (1 - exp(-v(isum) / 0.1))
-+                                 : v(set) * (1 - exp(-({vdd} - v(isum)) / 0.1)))
+bheld   isum  0  i = 1u * (v(set) > 0 ? v(set) * (1 - exp(-max(v(isum), 0) / 0.1)) : 0)
+bladder steer 0  i = 1u * (v(set) < 0 ? v(set) * (1 - exp(-max({vdd} - v(steer), 0) / 0.1)) : 0)
+xsteer  steer avdd isum 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+csteer  steer 0  20f
 
 * extra sink for the diode's drop at the MSB trial, zero in the transient
 idrop  isum  0  dc 0

@@ -204,10 +204,10 @@ xirsn     rst    rst_n  avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xirsp     rst    rst_n  avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * Two long inverters set the reset pulse on isum. It must outlast the bit
 * drivers' switching after the rising edge and leave isum 1.5 time constants.
-xid1n     d1     rst    avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xid1p     d1     rst    avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xid2n     d2     d1     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xid2p     d2     d1     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xid1n     d1     rst    avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xid1p     d1     rst    avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xid2n     d2     d1     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xid2p     d2     d1     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgeqn1    eq     rst_n  avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgeqn2    eq     d2     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgeqp1    eq     rst_n  neqp   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
