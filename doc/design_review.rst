@@ -8,7 +8,8 @@ Dahlix design review findings
 The plan was reviewed against the specification before any circuit was
 drawn, and a second reading of the plan added five cases. The first
 converter's runs then showed four faults of the plan, and a review of their
-fixes four more (R11 to R18). This page keeps
+fixes four more (R11 to R18). The converter's runs after the corners added
+the findings on the comparator's reset in section 8. This page keeps
 every finding with its failing case, its severity, the fix, and the test or
 run that covers it with its result. Every figure is from the schematic
 (transistors with estimated wire loads). Figures marked "signoff run" come
@@ -456,13 +457,89 @@ high R and C. The table below gives the results.
      - 15.936 uA, 0.005 LSB
      - 15.938 uA, 0.019 LSB
      - 15.936 uA, 0.005 LSB
-   * - comparator_cycle, decisions
-     - cycle 14 wrong, 24.4 ns
-     - all right, 22.4 ns
-     - all right, 18.5 ns
-     - all right, 25.3 ns
+   * - comparator_cycle, decisions wrong against the own threshold and
+       slowest decision (replica reset)
+     - 4 of 69, 62.4 ns
+     - 2 of 69, 67.9 ns
+     - 1 of 79, 21.8 ns
+     - 2 of 73, 23.5 ns
 
-Every block works at the crossings. The comparator's miss at ss, 1.62 V and
-125 C is kept as crossing_comparator in signoff/pending, and its decision
-times over 20 ns belong to comparator_ss_cold. The bias loop's 45.5 degrees
-at ff, 1.62 V and 125 C is inside the limit with little margin.
+Every block works at the crossings. The comparator row is from the cell with
+the replica reset (commit 87c40e1), the other rows from the cell set before
+it, and the ladder's triode off return was not run at the crossings. The
+comparator misses the case after a 16 uA excess (cycle 62) at every
+crossing. With high R and C at ff_hot it also misses the MSB decided
+0.75 LSB from the threshold after tracking 128 LSB (cycle 22), at ff and
+1.62 V a case after one 8 uA rejection (cycle 44), and at ss, 1.62 V and
+125 C the first MSB after tracking 4 uA and two cases after rejections
+(cycles 3, 44 and 49). The slowest decisions (over 60 ns) are trials within
+0.25 LSB of the own threshold. They are kept as crossing_comparator in signoff/pending. The bias
+loop's 45.5 degrees at ff, 1.62 V and 125 C is inside the limit with little
+margin.
+
+8. Findings of the third review
+===============================
+
+The converter's runs after the corners showed that the comparator's threshold
+depended on the trials before it, which the staircase's grid of levels hid at
+tt and ff_hot. The table below lists the findings on the comparator's reset
+with the runs that cover them. Block figures are from the schematic
+(comparator_cycle and reset_source_op through ``signoff sim`` of
+review/blocks.toml and review/crossings.toml, logs in build/review). Converter
+figures are from ``signoff sim signoff/dahlix.toml`` of the named testbench,
+with the drawn ladder's extraction, on commit 87c40e1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 28 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - Grid
+     - The staircase's levels at 16k + 8 LSB put the b3 trial exactly at
+       balance, where a bias toward accepting gives the right code, so the
+       staircase hid decisions that depend on the trials before them.
+     - serious
+     - A testbench of 24 seeded levels on code centres off the grid, a new
+       level each frame (random_levels), as a row of the project's own
+       configuration at 1.5 LSB.
+     - random_levels before the changes (continuous levels): 2.97, 21.7 and
+       3.37 LSB at tt, ss_cold and ff_hot. After them (code centres): 1.57,
+       1.87 and 2.57 LSB, missed at every corner (random_levels in
+       signoff/pending). The staircase reads 0.80, 0.00 and 1.38 LSB.
+   * - R19
+     - A reset source held on isum until the latch release leaves the
+       decision to the source's own offset.
+     - fatal
+     - isum is joined to rep from the latch's decision to the end of a pulse
+       that starts with clk high and ends 6.4 to 10.5 ns later, after the
+       bits have switched. The trial then settles free for 15 to 19 ns
+       before the release, 0.2 to 0.5 ns after the falling edge.
+     - comparator_cycle: isum's distance from its settled trial value at the
+       release, worst near-balance case, 2.76, 1.22 and 1.34 LSB at tt,
+       ss_cold and ff_hot (the case after a 16 uA excess). Without that
+       case, at most 0.86, 0.47 and 1.21 LSB, against 0.25 LSB. With the
+       source offset by +1 and -1 mV the offset moves by +0.13 and 0 LSB at
+       tt and the recovery cases wrong against the own threshold go from 1
+       to 2 and 1. Wrong near-balance decisions against the own threshold:
+       1 of 14 at each corner (after the 16 uA excess), 0 to 5 of 14 over
+       eight seeds. Over all judged cycles, 1, 1 and 2 wrong at tt, ss_cold
+       and ff_hot (the second at ff_hot is the MSB 0.75 LSB from the
+       threshold after tracking 128 LSB). Decisions up to 23.5 ns at ff_hot for cases 0.5 LSB from
+       the threshold, against 20 ns. Missed, listed as comparator_recovery.
+   * - R20
+     - No input pair can buffer ref at ss_cold without loading it.
+     - serious
+     - rep is a diode of the isum diode's density at 20 times its width, on
+       20 I_b from a mirror of one device size fed by a 2 I_b copy of ref.
+       ref carries I_b and static gates only.
+     - reset_source_op at ss_cold and 1.62 V: 11 devices saturated, 6 in
+       weak inversion (the replica diodes and the copy, by design), none in
+       triode. rep against ref 0.04, -3.3 and -7.3 mV at ss_cold, tt and
+       ff_hot (DC, clock high), which shifts the threshold by -0.13, -0.38
+       and -0.50 LSB (comparator_cycle). Replica and sink 22 uA, cut in
+       power-down (comparator 146 to 492 nA in power-down).
+

@@ -21,9 +21,10 @@ set_timing_derate -late  1.05
 # ----------------------------------------------------------------------------
 
 # The comparator regenerates while clk is low and its SR latch holds cmp while
-# clk is high, so cmp moves only between 10 and 23.5 ns after the falling
-# edge (decision times of comparator_cycle at the three corners).
-set_input_delay -clock clk -clock_fall -min 10.0 [get_ports cmp]
+# clk is high, so cmp moves only between 5 and 23.5 ns after the falling
+# edge (decision times of comparator_cycle and the converter testbenches at
+# the three corners).
+set_input_delay -clock clk -clock_fall -min 5.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -max 23.5 [get_ports cmp]
 
 # rst_n is released synchronously, between 5 and 15 ns after a rising edge.

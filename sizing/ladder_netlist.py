@@ -26,7 +26,7 @@ STACK_TOP_L = 3
 SWITCH_W = 0.42 / 16     # a few mV across a steering switch at ss_cold
 DECAP_W = 10
 DECAP_L = 10
-RETURN_W = 200           # weak inversion, so off return stays below isum at ss_cold
+RETURN_W = 20            # tens of ohms, off return within a few mV of avss
 RETURN_L = 0.15
 DRIVER_L = 0.5           # against leakage at 125 C
 PULLUP_L = 4
@@ -142,13 +142,11 @@ def netlist():
         lines.append(nfet(f"xs{bit}off", "off_return", f"bit{bit}_b", f"steer{bit}", switch_width(units), 0.15))
 
     lines += section("Off-current return")
-    lines += ["* Off bits return through a diode, so a steering node swings less",
-              "* between its on and off states and the units' drains stay still. The",
-              "* diode runs in weak inversion, because at 0.68 V (W 20) the off switches",
-              "* starved at ss_cold and their steering nodes charged up, to dump into",
-              "* isum at the next trial.",
-              nfet("xret", "off_return", "off_return", "avss", RETURN_W, RETURN_L,
-                   "0.60 V at ss_cold, near isum's level elsewhere")]
+    lines += ["* Off bits return to avss through a triode device. A diode here sat",
+              "* 0.68 V up at ss_cold, where the off switches then starved and the",
+              "* steering nodes charged up, to dump into isum at the next trial.",
+              nfet("xret", "off_return", "avdd", "avss", RETURN_W, RETURN_L,
+                   "triode, tens of ohms")]
 
     lines += section("Dummies")
     for index in range(DUMMY_UNITS):

@@ -19,7 +19,10 @@ current ladder sources the trial current into the same node. The
 comparator's diode-connected PMOS input at isum carries its bias plus the
 difference, a second diode carries the bias alone, and both feed a
 cross-coupled NMOS latch that is reset to a common-mode voltage while the
-clock is high. A SystemVerilog controller runs the 10-cycle frame and the
+clock is high. From the latch's decision until a pulse after the next rising
+edge, isum is held on a replica of its own diode at 20 times the width, so
+every trial starts from balance whatever the trials before it, and the trial
+then settles free until the latch is released. A SystemVerilog controller runs the 10-cycle frame and the
 wake-up sequence, and holds the MSB trial on the ladder while the switch is
 closed, so isum never meets a larger difference than the MSB decision's own.
 Every bias comes from the 1 uA reference through one bias block, whose
@@ -39,8 +42,8 @@ The blocks are listed in the table below.
 | bias | cells/dahlix_bias.spice | regulated iref diode, cascoded sink units, master and steered boost sinks, bias lines, power-down gating |
 | input mirror | cells/dahlix_mirror.spice | regulated cascode mirror with its follower, held output with its cascode, self-cascoded pedestals, C_gh |
 | track switch | cells/dahlix_track_switch.spice | NMOS switch and half-width dummy in the follower's well, drivers |
-| ladder | cells/dahlix_ladder.spice, layout/dahlix_ladder.py | 255 PMOS units of W 0.42 um and L 18 um, 64 master and 128 boost units, cascodes, NMOS steering, drawn as a common-centroid array |
-| comparator | cells/dahlix_comparator.spice | PMOS diode inputs, NMOS latch reset to vcm, detectors, SR latch, isum clamp and equalising switch |
+| ladder | cells/dahlix_ladder.spice, layout/dahlix_ladder.py | 255 PMOS units of W 0.42 um and L 18 um, 64 master and 128 boost units, cascodes, NMOS steering with its off return to avss, drawn as a common-centroid array |
+| comparator | cells/dahlix_comparator.spice | PMOS diode inputs, replica diode and its switch on isum, NMOS latch reset to vcm, detectors, SR latch |
 | controller | rtl/dahlix_ctrl.sv | frame counter, SAR register, pd synchroniser, wake-up sequence, clock gate |
 
 cells/dahlix_core.spice joins the five leaves with estimated wire loads for
