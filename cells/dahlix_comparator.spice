@@ -202,8 +202,9 @@ xgrsp1    rst_n  clk    nrs    avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 xgrsp2    nrs    pd     avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xirsn     rst    rst_n  avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xirsp     rst    rst_n  avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Two long inverters set the reset pulse on isum. It must outlast the bit
-* drivers' switching after the rising edge and leave isum 1.5 time constants.
+* Two long inverters set the reset pulse on isum. It ends 6 to 10 ns after
+* the rising edge, 4 ns or more after the bits switch, so that rep takes back
+* their charge and the old trial's excess before isum is let go.
 xid1n     d1     rst    avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xid1p     d1     rst    avdd   avdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xid2n     d2     d1     avss   avss  sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1115,3 +1115,21 @@ switch (3 to 34 fC at turn-on with the triode off return) pulled isum down
 while the 5.5 ns pulse still held it, and the diode was still 1 to 2 LSB
 above its settled value at the latch release. The 8 ns pulse and the
 triode off return of sections 11.2 and 11.3 came from this.
+
+11.9 Worst gain-error samples
+-----------------------------
+
+The endpoints testbench reads gain errors of -1.1 to 5.7, -3.4 to 3.4 and
+0 to 5.7 LSB at tt, ss_cold and ff_hot (signoff run at commit e27035c), so
+the margin to 8 LSB is 2.3, 4.6 and 2.3 LSB. The worst samples are tt
+sample 2 and ff_hot sample 4. In the model's block runs of the same samples,
+sample 2's held gain is 0.64 % high and its ladder full scale 1.03 % low,
+which together raise the codes by 1.7 %, or 4.3 LSB over full scale. Sample
+4's terms add to only 0.3 % (held gain -0.34 %, full scale -0.66 %). The
+model converts sample 2's endpoints to 11 and 238 (3.4 LSB) and sample 4's to
+9 and 233 (0 LSB at ff_hot), while the transistors read 9 and 238, and 9 and
+238. The rest is in the high endpoint, which the transistors read up to
+5 codes above the model. A frame at 232 LSB accepts most of its trials, and
+the comparator's threshold moves toward acceptance after an acceptance
+(section 11.8), which the model leaves out. One code at either endpoint is
+1.14 LSB of gain error, so the figures move in steps of that size.

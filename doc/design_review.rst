@@ -343,7 +343,9 @@ from the schematic with the ladder's extraction, in one
 6. Converter rows after the changes
 ===================================
 
-The table below gives the converter's rows from the clean-clone CI run of
+The figures of the converter with the comparator's replica reset are in
+section 8 and in the README. The table below gives the converter's rows from
+the clean-clone CI run of
 commit ce5989a (``signoff run signoff/dahlix.toml``) after the changes of
 section 5, the routed controller's delays, the logic fixes, the bias
 block's line_slow chain fix (design notes, section 5.7) and the follower
@@ -486,8 +488,8 @@ tt and ff_hot. The table below lists the findings on the comparator's reset
 with the runs that cover them. Block figures are from the schematic
 (comparator_cycle and reset_source_op through ``signoff sim`` of
 review/blocks.toml and review/crossings.toml, logs in build/review). Converter
-figures are from ``signoff sim signoff/dahlix.toml`` of the named testbench,
-with the drawn ladder's extraction, on commit 87c40e1.
+figures are from ``signoff run signoff/dahlix.toml`` at commit e27035c, with
+the drawn ladder's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -507,9 +509,10 @@ with the drawn ladder's extraction, on commit 87c40e1.
        level each frame (random_levels), as a row of the project's own
        configuration at 1.5 LSB.
      - random_levels before the changes (continuous levels): 2.97, 21.7 and
-       3.37 LSB at tt, ss_cold and ff_hot. After them (code centres): 1.57,
-       1.87 and 2.57 LSB, missed at every corner (random_levels in
-       signoff/pending). The staircase reads 0.80, 0.00 and 1.38 LSB.
+       3.37 LSB at tt, ss_cold and ff_hot. After them (code centres): 2.51,
+       1.87 and 2.74 LSB, missed at every corner (random_levels in
+       signoff/pending). The staircase reads 1.06, 0.86 and 0.66 LSB, and
+       the offsets -2 to 3 LSB over the 24 samples.
    * - R19
      - A reset source held on isum until the latch release leaves the
        decision to the source's own offset.

@@ -68,40 +68,45 @@ and SNDR.
 
 ## 2. Results
 
-The table below gives each row of the specification with its figure from the
-clean-clone CI run of commit ce5989a (`signoff run` on both configurations),
-whose figures the run of commit 00e614c repeats exactly.
+The table below gives each row of the specification with its figure from
+`signoff run` on both configurations at commit e27035c, whose circuits,
+testbenches and configurations the later commits leave unchanged.
 Transistor figures come from the schematic blocks (transistors with estimated
 wire loads, the controller co-simulated from its RTL) with the drawn ladder's
 capacitance extraction. pd_current and active_current run the routed
 controller as transistors on dvdd instead. ladder_dnl is from the extracted
-ladder alone, and the model rows from the Python model.
+ladder alone, and the model rows from the Python model. random_levels is a
+row of the project's own configuration (signoff/dahlix.toml).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| staircase_typical | 1.5 LSB | 0.80 | | | transistors | met |
-| staircase | 1.5 LSB | 0.80 | 20.2 | 1.38 | transistors | open at ss_cold |
-| offset, 8 samples | 4 LSB | 0 to 1 | -7 to -1 | 0 to 3 | transistors | open at ss_cold |
-| gain_error, 8 samples | 8 LSB | -5.7 to 6.9 | -4.6 to 2.3 | 0 to 8.0 | transistors | met |
+| staircase_typical | 1.5 LSB | 1.06 | | | transistors | met |
+| staircase | 1.5 LSB | 1.06 | 0.86 | 0.66 | transistors | met |
+| offset, 8 samples | 4 LSB | -1 to 1 | -2 to 1 | 0 to 3 | transistors | met |
+| gain_error, 8 samples | 8 LSB | -1.1 to 5.7 | -3.4 to 3.4 | 0 to 5.7 | transistors | met |
+| random_levels | 1.5 LSB | 2.51 | 1.87 | 2.74 | transistors | open |
 | wakeup | 2 us | 3.23 | 2.73 | 2.73 | transistors | open |
-| pd_current | 5 uA | | | 4.90 (avdd 0.49, dvdd 4.42) | transistors, routed controller | met |
-| active_current | 200 uA | 111.3 (avdd 93.0, dvdd 18.2) | | | transistors, routed controller | met |
+| pd_current | 5 uA | | | 4.76 (avdd 0.35, dvdd 4.41) | transistors, routed controller | met |
+| active_current | 200 uA | 128.7 (avdd 110.8, dvdd 18.0) | | | transistors, routed controller | met |
 | input_loop_stability | 45 deg | 57.0 | 59.5 | 53.6 | transistors | met |
 | bias_loop_stability | 45 deg | 48.3 | 46.1 | 45.6 | transistors | met |
-| ladder_dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.09 to 0.36 | extracted ladder | met |
+| ladder_dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.08 to 0.36 | extracted ladder | met |
 | dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.10 to 0.37 | model | met |
-| sndr, 8 samples | 44 dB | 44.97 to 45.24 | 45.80 to 46.01 | 44.66 to 44.85 | model | met |
-| model_agreement | 0.5 LSB | 0.25 | 6.81 | 1.44 | model and transistors | open |
+| sndr, 8 samples | 44 dB | 44.84 to 45.11 | 45.61 to 45.88 | 44.64 to 44.84 | model | met |
+| model_agreement | 0.5 LSB | 0.31 | 0.25 | 0.69 | model and transistors | open at ff_hot |
 | logic_bench | 0 failures | 0 | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.302 and 0.134 | | | routed controller | met |
 | flow_violations | 0 | 0 | | | routed controller | met |
-| sndr_stretch, 8 samples | 47 dB | 44.97 to 45.24 | 45.80 to 46.01 | 44.66 to 44.85 | model | printed |
-| staircase_3msps (stretch) | 1.5 LSB | 4.24 | code 255 | code 255 | transistors | printed |
+| sndr_stretch, 8 samples | 47 dB | 44.84 to 45.11 | 45.61 to 45.88 | 44.64 to 44.84 | model | printed |
+| staircase_3msps (stretch) | 1.5 LSB | 1.19 | 5.91 | code 255 | transistors | printed |
 
-At ss_cold the comparator decides a trial wrong after a near-balance or small
-rejection, which gives the staircase's and the offsets' misses there. Two
-ff_hot samples meet gain_error at its limit (8.0 LSB). signoff/pending gives the reason and the attempts for every
+The comparator's isum is reset onto a replica of its diode (Dahlix design
+notes, section 11), which took the ss_cold staircase from 20.2 to 0.86 LSB
+and brought the offsets at ss_cold within the limit. The random levels still
+read up to 2.7 LSB off after large input steps, and the model's staircase
+lies 1 to 2 codes below the transistors' from 104 LSB up at ff_hot.
+signoff/pending gives the reason and the attempts for every
 open row, and doc/design_review.rst the block runs behind them. The datasheet
 (doc/datasheet.rst) gives the characteristics as minimum, typical and
 maximum, with its curves drawn by `make datasheet`.
