@@ -145,48 +145,52 @@ netgen, the SKY130 PDK and signoff are taken from the machine.
 ## 4. CI runs
 
 `.ci/run` was run on clean clones beside the shared folder with an empty
-HOME on this 8-core machine: commit f6122b5 on two cores and commit ce5989a
-on six, pinned with taskset and at the same time on separate cores, then
-commit 00e614c on all eight. Every run ended with SIGNOFF PASS on
-signoff/ladder.toml. On signoff/dahlix.toml f6122b5 and 00e614c ended in
-SIGNOFF OPEN with exit 0, and ce5989a in SIGNOFF FAIL: its follower sink
-filter met gain_error, whose pending row was then stale, and two fault runs
-of the model bench stopped at its DNL ramp. 00e614c mends both and gives the
-same figures as ce5989a, with all four planted faults caught.
+HOME on this 8-core machine. The last run, of commit 559c24a on all eight
+cores, ended in SIGNOFF OPEN on signoff/dahlix.toml (wakeup, model_agreement
+and random_levels open, all three planted faults caught) and SIGNOFF PASS on
+signoff/ladder.toml, with exit 0, and its figures equal those of section 2.
+The earlier runs are kept for the two-core figure: commit f6122b5 on two
+cores and commit ce5989a on six, pinned with taskset and at the same time on
+separate cores, then commit 00e614c on all eight.
 
 | Run | Commit | Cores | Wall time | CPU time of the whole run |
 |---|---|---|---|---|
 | two-core run (taskset) | f6122b5 | 2 | 69.3 min | 121 core-minutes |
 | six-core run (taskset) | ce5989a | 6 | 31.0 min | 128 core-minutes |
 | eight-core run | 00e614c | 8 | 29.9 min | 152 core-minutes |
+| eight-core run | 559c24a | 8 | 33.8 min | 155 core-minutes |
 
 The CPU time is user plus system time of `.ci/run` and everything it
 started (GNU time), builds and unit tests included. The converter
 testbenches run with ngspice's trtol at 7 and a 5 ns step cap (Dahlix design
 notes, section 10), which took the two-core run from 226 core-minutes and
 122.6 minutes (commit 44dde24) to the figures above. The table below gives
-the wall time of each run of the six-core pass, summed over the runs of each
-testbench (one ngspice thread each), from the times of the files in its run
-folders.
+the wall time of each run of the eight-core pass of 559c24a, summed over the
+runs of each testbench (one ngspice thread each), from the times of the files
+in its run folders. Eight simulations share the machine at once, so the sum
+is above the CPU time. The 155 core-minutes are inside the 180 that keep a
+two-core machine within CI's 120 minutes, but no two-core run of this design
+was made.
 
 | Testbench | Corners | Samples | Core-minutes |
 |---|---|---|---|
-| staircase | tt, ss_cold, ff_hot | 1 | 9.3 |
-| staircase_fast | tt, ss_cold, ff_hot | 1 | 10.8 |
-| endpoints | tt, ss_cold, ff_hot | 8 | 29.7 |
-| wakeup | tt, ss_cold, ff_hot | 1 | 6.4 |
-| powerdown | ff_hot | 1 | 2.4 |
-| active | tt | 1 | 6.7 |
-| input_loop, bias_loop | tt, ss_cold, ff_hot | 1 | 0.9 |
-| model | tt, ss_cold, ff_hot | 8 | 16.3 |
-| agreement | tt, ss_cold, ff_hot | 1 | 13.2 |
+| staircase | tt, ss_cold, ff_hot | 1 | 11.0 |
+| staircase_fast | tt, ss_cold, ff_hot | 1 | 9.4 |
+| random_levels | tt, ss_cold, ff_hot | 1 | 16.1 |
+| endpoints | tt, ss_cold, ff_hot | 8 | 36.1 |
+| wakeup | tt, ss_cold, ff_hot | 1 | 7.4 |
+| powerdown | ff_hot | 1 | 2.5 |
+| active | tt | 1 | 6.5 |
+| input_loop, bias_loop | tt, ss_cold, ff_hot | 1 | 1.1 |
+| model | tt, ss_cold, ff_hot | 8 | 17.5 |
+| agreement | tt, ss_cold, ff_hot | 1 | 11.9 |
 | flow (built once by `make flow`), logic, logic_reset, builds, unit tests | | | about 6, the rest of the CPU time |
-| fault crossed_ladder_bits (staircase) | tt | 1 | 4.1 |
-| fault short_held_finger (model) | tt, ss_cold, ff_hot | 8 | 18.5 |
+| fault crossed_ladder_bits (staircase) | tt | 1 | 8.1 |
+| fault short_held_finger (model) | tt, ss_cold, ff_hot | 8 | 28.9 |
 | fault long_boost_count (logic) | | | under 0.1 |
-| ladder: DRC, LVS, extraction, ladder_weights and its fault | tt, ss_cold, ff_hot | 8 | 3.1 |
-| total | | | about 128 |
+| ladder: DRC, LVS, extraction, ladder_weights and its fault | tt, ss_cold, ff_hot | 8 | about 3 |
+| total | | | about 166 |
 
-Every run is inside the 180 core-minutes that keep a two-core machine within
-CI's 120 minutes. The eight-core figure is the highest because eight
-simulations share the machine's memory and caches at once.
+Every run's CPU time is inside the 180 core-minutes that keep a two-core
+machine within CI's 120 minutes. The eight-core figures are the highest
+because eight simulations share the machine's memory and caches at once.
