@@ -168,9 +168,7 @@ notes, section 10), which took the two-core run from 226 core-minutes and
 the wall time of each run of the eight-core pass of 559c24a, summed over the
 runs of each testbench (one ngspice thread each), from the times of the files
 in its run folders. Eight simulations share the machine at once, so the sum
-is above the CPU time. The 155 core-minutes are inside the 180 that keep a
-two-core machine within CI's 120 minutes, but no two-core run of this design
-was made.
+is above the CPU time. No two-core run of this design was made.
 
 | Testbench | Corners | Samples | Core-minutes |
 |---|---|---|---|
