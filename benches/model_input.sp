@@ -81,7 +81,8 @@ echo "pedestal_out = $&ped_out"
 * held device's g_m. Devices are silent in transient, so this is an
 * estimate from .noise. Names end in the level's index, 4 uA apart.
 * The operating point of each .noise run is kept in the devices, so the
-* held device's g_m and the input voltage (from the source's 100 Mohm)
+* held device's g_m, its gate voltage (gh's tracked value, which the trial
+* noise deck holds) and the input voltage (from the source's 100 Mohm)
 * are read after it without another one.
 foreach index 0 1 2 3 4
   let level = $index * 4e-6
@@ -90,7 +91,9 @@ foreach index 0 1 2 3 4
   let gm_held = @m.xdut.xmh1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmh2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmh3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmh4.msky130_fd_pr__nfet_01v8[gm]
   let vin = @rsrc[i] * 100e6
   let held_noise = onoise_total * gm_held
+  let gate = @m.xdut.xmh1.msky130_fd_pr__nfet_01v8[vgs]
   echo "input_v_$index = $&vin"
+  echo "held_gate_v_$index = $&gate"
   echo "held_noise_estimate_$index = $&held_noise"
 
   ac dec 20 10k 10g

@@ -27,7 +27,7 @@ def transistor_codes(setting):
 def main():
     try:
         setting = spice.Setting()
-        model = blocks.build(blocks.measure(setting))
+        model = blocks.build(blocks.measure(setting, trial_noise=False))
         model_codes = model.convert_levels(np.array(STAIRCASE_LEVELS) * LSB)
         circuit_codes = transistor_codes(setting)
         difference = measures.mean_abs_diff(model_codes, circuit_codes)

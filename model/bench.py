@@ -29,8 +29,9 @@ def ramp_dnl(model):
 
 
 def sine_codes(model, seed):
-    """4096 coherent samples of a -1 dBFS sine at bin 101, with the held and
-    comparator noise drawn from a generator seeded by the run's seed."""
+    """4096 coherent samples of a -1 dBFS sine at bin 101, with the held-sample
+    noise and the noise at isum during the trials drawn from a generator seeded
+    by the run's seed."""
     amplitude = MIDDLE * 10 ** (LEVEL_DBFS / 20)
     frequency = SIGNAL_BIN * SAMPLE_RATE / RECORD
     times = np.arange(RECORD) / SAMPLE_RATE
@@ -44,6 +45,7 @@ def sine_codes(model, seed):
 
 def report(parameters, model, seed):
     held_noise = np.array(parameters["held_noise_estimate"]) / LSB
+    trial_noise = np.array(parameters["trial_noise_estimate"]) / LSB
     tau_ns = np.array(parameters["tau"]) * 1e9
     residue = max(np.max(np.abs(parameters["rise_fraction"])), np.max(np.abs(parameters["fall_fraction"])))
     dnl = ramp_dnl(model)
@@ -55,6 +57,7 @@ def report(parameters, model, seed):
         ("residue_16lsb_step_lsb", 16 * residue),
         ("held_noise_lsb_estimate_from_noise", np.max(held_noise)),
         ("comparator_noise_lsb_estimate_from_noise", parameters["comparator_noise_estimate"] / LSB),
+        ("trial_noise_lsb_estimate_from_noise", np.max(trial_noise)),
         ("comparator_offset_lsb", model.comparator.offset / LSB),
         ("ladder_full_scale_lsb", parameters["ladder_full_scale"] / LSB),
         ("dnl_worst_lsb", measures.worst(dnl)),

@@ -77,6 +77,7 @@ def input_terms(setting):
     voltage = np.array([take(values, f"input_v_{index}", name) for index in range(5)])
     corner_hz = np.array([take(values, f"corner_hz_{index}", name) for index in range(5)])
     noise = np.array([take(values, f"held_noise_estimate_{index}", name) for index in range(5)])
+    gate = np.array([take(values, f"held_gate_v_{index}", name) for index in range(5)])
 
     # held device current at the second frame of each level, against the
     # current in the input device, fitted by the quadratic of the model
@@ -110,6 +111,7 @@ def input_terms(setting):
         "fall_levels": levels[falls][fall_order].tolist(),
         "fall_fraction": fall_fraction[fall_order].tolist(),
         "held_noise_estimate": noise.tolist(),
+        "held_gate_voltage": gate.tolist(),
     }
 
 
@@ -135,13 +137,26 @@ def comparator_terms(setting, lines):
     }
 
 
-def measure(setting):
-    """Run every block deck and keep the parameters in the run's folder."""
+def trial_terms(setting, gates):
+    """Noise at isum while a trial is weighed, with gh held at its tracked
+    value at each level."""
+    held = "".join(f".csparam gate_{index}={value:.9g}\n" for index, value in enumerate(gates))
+    values = spice.run("benches/model_trial_noise.sp", setting, {"model_trial_gates.spice": held})
+    name = "model_trial_noise"
+    noise = [take(values, f"trial_noise_estimate_{index}", name) for index in range(len(POLE_LEVELS))]
+    return {"trial_noise_estimate": noise}
+
+
+def measure(setting, trial_noise=True):
+    """Run the block decks and keep the parameters in the run's folder. The
+    trial noise deck is left out where only noiseless codes are asked for."""
     lines = bias_lines(setting)
     parameters = {"corner": setting.corner, "seed": setting.seed} | lines
     parameters |= input_terms(setting)
     parameters |= ladder_terms(setting, lines)
     parameters |= comparator_terms(setting, lines)
+    if trial_noise:
+        parameters |= trial_terms(setting, parameters["held_gate_voltage"])
     (setting.folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters
 
@@ -172,4 +187,5 @@ def build(parameters):
         comparator=converter.Comparator(
             half=LSB / 2,
             offset=-parameters["threshold"] - LSB / 2,
-            noise_rms=parameters["comparator_noise_estimate"]))
+            noise_levels=levels,
+            noise_rms=np.array(parameters.get("trial_noise_estimate", np.zeros(levels.size)))))

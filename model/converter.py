@@ -94,17 +94,24 @@ class Ladder:
 
 
 # ----------------------------------------------------------------------------
-# Comparator: d = [I_h - I_L + I_half + I_c + n_c > 0]
+# Comparator: d = [I_h - I_L + I_half + I_c + n_t(I_m) > 0]
 # ----------------------------------------------------------------------------
 
 @dataclasses.dataclass
 class Comparator:
+    """n_t is the noise at isum while a trial is weighed: the held output
+    stack, the pedestal, the bias lines, the ladder and the comparator itself,
+    from a .noise run of the core at each level. It is drawn once a trial, so
+    the comparator's own noise is in it and not drawn again."""
     half: float
     offset: float
-    noise_rms: float
+    noise_levels: np.ndarray
+    noise_rms: np.ndarray
 
-    def decide(self, held, ladder, generator=None):
-        noise = 0.0 if generator is None else self.noise_rms * generator.standard_normal(np.shape(held))
+    def decide(self, held, ladder, mirrored, generator=None):
+        noise = 0.0
+        if generator is not None:
+            noise = np.interp(mirrored, self.noise_levels, self.noise_rms) * generator.standard_normal(np.shape(held))
         return held - ladder + self.half + self.offset + noise > 0
 
 
@@ -119,11 +126,11 @@ class Converter:
     ladder: Ladder
     comparator: Comparator
 
-    def convert_held(self, held, generator=None):
+    def convert_held(self, held, mirrored, generator=None):
         codes = np.zeros(np.shape(held), dtype=np.int64)
         for bit in range(BITS - 1, -1, -1):
             trial = codes | (1 << bit)
-            keep = self.comparator.decide(held, self.ladder.current(trial), generator)
+            keep = self.comparator.decide(held, self.ladder.current(trial), mirrored, generator)
             codes = np.where(keep, trial, codes)
         return codes
 
@@ -137,7 +144,7 @@ class Converter:
         first = mirrored[:1] if before is None else self.input.mirrored(source, np.array([before]))
         previous = np.concatenate([first, mirrored[:-1]])
         held = self.held.current(mirrored, previous, generator)
-        return self.convert_held(held, generator)
+        return self.convert_held(held, mirrored, generator)
 
     def convert_levels(self, levels, generator=None):
         """Codes of a sequence of DC levels, one for each frame.

@@ -28,7 +28,7 @@ def ideal_converter(**changes):
                                fall_levels=levels, fall_fraction=np.zeros(5),
                                noise_levels=levels, noise_rms=np.zeros(5)),
         "ladder": converter.Ladder(weights=LSB * 2.0 ** np.arange(8), pedestal_copy=4e-6, idle=0.0),
-        "comparator": converter.Comparator(half=LSB / 2, offset=0.0, noise_rms=0.0),
+        "comparator": converter.Comparator(half=LSB / 2, offset=0.0, noise_levels=levels, noise_rms=np.zeros(5)),
     }
     return converter.Converter(**(parts | changes))
 
@@ -152,8 +152,33 @@ def test_ideal_converter_has_quantisation_sndr():
     assert measures.sndr_db(codes, SIGNAL_BIN) == pytest.approx(48.9, abs=0.4)
 
 
+@pytest.mark.parametrize("rms_lsb, expected_db", [(0.289, 45.9), (0.577, 41.9)])
+def test_trial_noise_adds_to_quantisation(rms_lsb, expected_db):
+    # noise drawn once a trial acts nearly as input noise: 48.9 dB less
+    # 10 log(1 + 12 sigma^2), within 0.6 dB, and a factor of 2 in sigma
+    # moves it 4 dB
+    from model.bench import SIGNAL_BIN, sine_codes
+    noisy = converter.Comparator(half=LSB / 2, offset=0.0, noise_levels=np.arange(5) * 4e-6,
+                                 noise_rms=np.full(5, rms_lsb * LSB))
+    codes = sine_codes(ideal_converter(comparator=noisy), seed=1)
+    assert measures.sndr_db(codes, SIGNAL_BIN) == pytest.approx(expected_db, abs=0.6)
+
+
+def test_trial_noise_follows_the_level():
+    # noise only above 8 uA: codes of a low level stay exact, a high one spreads
+    loud_top = converter.Comparator(half=LSB / 2, offset=0.0, noise_levels=np.arange(5) * 4e-6,
+                                    noise_rms=np.array([0, 0, 0, 2, 2]) * LSB)
+    model = ideal_converter(comparator=loud_top)
+    generator = np.random.default_rng(1)
+    low = model.convert_levels(np.full(200, 40.2 * LSB), generator)
+    high = model.convert_levels(np.full(200, 230.2 * LSB), generator)
+    assert set(low.tolist()) == {40}
+    assert np.std(high) == pytest.approx(2.0, rel=0.25)
+
+
 def test_comparator_offset_moves_codes_down():
-    late = converter.Comparator(half=LSB / 2, offset=-LSB, noise_rms=0.0)
+    late = converter.Comparator(half=LSB / 2, offset=-LSB, noise_levels=np.arange(5) * 4e-6,
+                                noise_rms=np.zeros(5))
     codes = ideal_converter(comparator=late).convert_levels(np.array(LEVELS) * LSB)
     assert codes.tolist() == [level - 1 for level in LEVELS]
 
@@ -169,7 +194,8 @@ def test_heavy_msb_gives_wide_code():
 
 
 def test_large_offset_keeps_the_ramp_measurable():
-    early = converter.Comparator(half=LSB / 2, offset=20 * LSB, noise_rms=0.0)
+    early = converter.Comparator(half=LSB / 2, offset=20 * LSB, noise_levels=np.arange(5) * 4e-6,
+                                 noise_rms=np.zeros(5))
     from model.bench import ramp_dnl
     values = ramp_dnl(ideal_converter(comparator=early))
     assert np.max(np.abs(values)) < 0.05
