@@ -42,8 +42,8 @@ set num_threads=1
 
 * The track switch is closed, so the noise on gh when it opens is the
 * integral of the output noise of v(gh) over the band. Devices are silent
-* in transient, so this is an estimate from .noise, and the held device's
-* g_m turns it into a current.
+* in transient, so this is an estimate from .noise, and the held side's
+* transconductance from gh (ac run at 10 kHz) turns it into a current.
 
 * A -1 dBFS sine (8 uA + 7.13 uA sin) sampled at eight equal phases needs
 * five input levels, with weights 1 2 2 2 1 in eighths. Full scale is
@@ -51,9 +51,10 @@ set num_threads=1
 set results = ( )
 foreach level 0.87e-6 2.96e-6 8e-6 13.04e-6 15.13e-6 16e-6
   alter iinput dc = $level
-  op
-  let gm_held = @m.xdut.xmh1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmh2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmh3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmh4.msky130_fd_pr__nfet_01v8[gm]
-  set transconductance = "$&gm_held"
+  ac lin 1 10k 10k
+  * the held side's transconductance from gh, with its degeneration
+  let held_gm = abs(i(eisum)) / abs(v(gh))
+  set transconductance = "$&held_gm"
   noise v(gh) iinput dec 20 1k 10g
   let noise_lsb = onoise_total * $transconductance / 62.5e-9
   let noise_uv = onoise_total * 1e6

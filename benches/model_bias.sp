@@ -48,5 +48,15 @@ echo "line_mcas = $&line_mcas"
 echo "line_cmp = $&line_cmp"
 echo "line_lcas = $&line_lcas"
 echo "line_master = $&line_master"
+
+* The amplifier loop's line nodes, which the trial noise deck takes as
+* nodesets. iref is left out: it carries the amplifier's offset, which
+* another deck draws anew.
+let node_line = v(xdut.line)
+let node_line_slow = v(xdut.line_slow)
+let node_line_drive = v(xdut.line_drive)
+echo "node_line = $&node_line"
+echo "node_line_slow = $&node_line_slow"
+echo "node_line_drive = $&node_line_drive"
 .endc
 .end

@@ -78,28 +78,32 @@ echo "pedestal_out = $&ped_out"
 * The held current's response to the bench source gives the pole as its
 * -3 dB frequency. The switch is closed, so the noise on gh when it opens
 * is the integral of v(gh)'s output noise, turned into a current by the
-* held device's g_m. Devices are silent in transient, so this is an
+* held side's transconductance. Devices are silent in transient, so this is an
 * estimate from .noise. Names end in the level's index, 4 uA apart.
-* The operating point of each .noise run is kept in the devices, so the
-* held device's g_m, its gate voltage (gh's tracked value, which the trial
-* noise deck holds) and the input voltage (from the source's 100 Mohm)
-* are read after it without another one.
+* The operating point of each .noise run is kept in the devices, so gh's
+* tracked value (which the trial noise deck holds; the held unit's source
+* sits above avss on its resistor) and the input voltage (from the
+* source's 100 Mohm) are read after it without another one. The held
+* side's transconductance from gh comes from the ac run at 10 kHz.
 foreach index 0 1 2 3 4
   let level = $index * 4e-6
   alter iinput dc = $&level
   noise v(gh) iinput dec 20 1k 10g
-  let gm_held = @m.xdut.xmh1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmh2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmh3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmh4.msky130_fd_pr__nfet_01v8[gm]
+  let gh_noise = onoise_total
+  set gh_noise_v = "$&gh_noise"
   let vin = @rsrc[i] * 100e6
-  let held_noise = onoise_total * gm_held
-  let gate = @m.xdut.xmh1.msky130_fd_pr__nfet_01v8[vgs]
+  let gate = @m.xdut.xmh1.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xmh1.msky130_fd_pr__nfet_01v8[vbs]
   echo "input_v_$index = $&vin"
   echo "held_gate_v_$index = $&gate"
-  echo "held_noise_estimate_$index = $&held_noise"
 
   ac dec 20 10k 10g
   let gain = abs(i(eisum)) / abs(i(eisum)[0])
   let corner_hz = 0
   meas ac corner_hz when gain = 0.70711 fall = 1
+  * the held side's transconductance from gh, with its degeneration
+  let held_gm = abs(i(eisum)[0]) / abs(v(gh)[0])
+  let held_noise = $gh_noise_v * held_gm
+  echo "held_noise_estimate_$index = $&held_noise"
   echo "corner_hz_$index = $&corner_hz"
 end
 alter iinput dc = 0

@@ -50,7 +50,9 @@ eb0 b0 0 c0 0 {vdd}
 * ---------------------------------------------------------------------
 * The track switch is open and vhold holds gh at its tracked value at
 * each level, which model_trial_gates.spice gives from the input deck of
-* the same run. gh then stands still, as on the held capacitor, and the
+* the same run. The same file sets nodesets on the bias amplifier's loop
+* from the bias deck: without them Newton finds the point only by gmin
+* stepping (about 2000 iterations, 10 s a point at tt). gh then stands still, as on the held capacitor, and the
 * held-sample noise (which the input deck counts) stays out of this run.
 * The input side reaches isum only through gh, so iin is pinned near its
 * working voltage; its loop then needs no operating point search.
@@ -82,17 +84,6 @@ cw_mcas ib_mcas 0 12f
 cw_cmpb ib_cmp  0 12f
 cw_lcas ib_lcas 0 12f
 ccmp    cmp  0 8f
-
-* ---------------------------------------------------------------------
-* Operating point aid
-* ---------------------------------------------------------------------
-* Newton finds the point only by gmin stepping (about 2000 iterations,
-* 10 s a point at tt) unless the bias amplifier's loop starts near its
-* value and iin is held. This is the line through the three corners that the converter
-* decks use for line_slow. Nodesets only start the search.
-.nodeset v(xbias.line)={0.703 - 0.311*(vdd - 1.62)}
-.nodeset v(xbias.line_slow)={0.703 - 0.311*(vdd - 1.62)}
-.nodeset v(iref)={0.703 - 0.311*(vdd - 1.62)}
 
 .control
 set num_threads=1

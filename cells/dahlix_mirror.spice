@@ -57,10 +57,10 @@ xcd   ib_mcas pd      avss  avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 * Four units in each mirror device, so the pair can be drawn in common
 * centroid with the held side.
 xci   iin   ib_mcas drin avss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.1 V saturation at 38 uA
-xmi1  drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 192 um2 a side for the ratio, W/L 21 for weak inversion
-xmi2  drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmi3  drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmi4  drin  gd      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmi1  drin  gd      smi1 avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 192 um2 a side for the ratio, W/L 21 for weak inversion
+xmi2  drin  gd      smi2 avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmi3  drin  gd      smi3 avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmi4  drin  gd      smi4 avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---------------------------------------------------------------------
 * Diode regulation
@@ -86,10 +86,10 @@ xpgd  gd    pd      drin avss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 * ---------------------------------------------------------------------
 * The held branch is opened at isum as well as at the cascode gate, so
 * isum sees no held device in power-down.
-xmh1  drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to the input device
-xmh2  drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmh3  drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmh4  drh   gh      avss avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmh1  drh   gh      smh1 avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to the input device
+xmh2  drh   gh      smh2 avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmh3  drh   gh      smh3 avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmh4  drh   gh      smh4 avss sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xch   cdh   ib_mcas drh  avss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ equal to the input cascode
 xhs   isum  pdb     cdh  avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 mV drop at 38 uA
 xcgh  gh    avss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, near 2.9 pF on gh with the held gates
@@ -104,5 +104,35 @@ xcgh  gh    avss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, near 2.9 pF o
 * last, so the other devices keep their mismatch draws.
 xrsg  ib_mcas sink_gate avss sky130_fd_pr__res_high_po w=0.35 l=126 $ about 100 kohm at ff, 120 kohm at tt
 xcsg  sink_gate avss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF
+
+* ---------------------------------------------------------------------
+* Source degeneration of the mirror units
+* ---------------------------------------------------------------------
+* Each unit on both sides has its own source resistor, so the pair keeps
+* its common-centroid units. With about 2.5 kohm on each side, g_m R is
+* near 1.6 at full scale: the held devices' channel noise that reaches
+* isum during the trials falls to about half its power, and the
+* held-sample noise (gh's noise times the held side's effective g_m) falls
+* with it. It costs about 55 mV on gd and iin at full scale; 3 kohm
+* compressed the held transfer at ss_cold. Placed last, so the other
+* devices keep their mismatch draws.
+xrmi1 smi1  avss avss sky130_fd_pr__res_high_po w=1 l=30 $ about 10 kohm, a quarter of the side's 2.5 kohm in each unit
+xrmi2 smi2  avss avss sky130_fd_pr__res_high_po w=1 l=30
+xrmi3 smi3  avss avss sky130_fd_pr__res_high_po w=1 l=30
+xrmi4 smi4  avss avss sky130_fd_pr__res_high_po w=1 l=30
+xrmh1 smh1  avss avss sky130_fd_pr__res_high_po w=1 l=30 $ equal to the input side
+xrmh2 smh2  avss avss sky130_fd_pr__res_high_po w=1 l=30
+xrmh3 smh3  avss avss sky130_fd_pr__res_high_po w=1 l=30
+xrmh4 smh4  avss avss sky130_fd_pr__res_high_po w=1 l=30
+
+* ---------------------------------------------------------------------
+* Pedestal line filter
+* ---------------------------------------------------------------------
+* The bias block's sink (xps) and its line's diode put their noise on
+* ib_ped, and xpo copies it six times into isum while the trials are
+* weighed. About 3 pF to avdd, with the diode's 1/g_m of about 100 kohm,
+* narrows that noise to a few hundred kHz. Both pedestals hang on the line,
+* so a slow line after a release moves them together.
+xcped ib_ped avdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.2 pF
 
 .ends dahlix_mirror

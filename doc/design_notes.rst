@@ -1133,3 +1133,104 @@ model converts sample 2's endpoints to 11 and 238 (3.4 LSB) and sample 4's to
 the comparator's threshold moves toward acceptance after an acceptance
 (section 11.8), which the model leaves out. One code at either endpoint is
 1.14 LSB of gain error, so the figures move in steps of that size.
+
+12. Noise at isum during the trials
+===================================
+
+12.1 The term the model left out
+--------------------------------
+
+The model drew two noise terms: the held-sample noise (.noise of gh while
+the switch tracks, once a sample) and the comparator's own noise
+(model_comparator, with isum and ib_cmp fed by ideal sources). The noise that
+the held output stack, the pedestal, the bias lines and the ladder put on
+isum while each trial is weighed, after the switch has opened, was in
+neither, and the plan's noise budget left it out too.
+
+benches/model_trial_noise.sp now wires the five blocks as dahlix_core does,
+with gh held by a source at its tracked value (read from the input deck of
+the same run), the track switch open, the ladder at the code that balances
+each of the model's five levels (0, 64, 128, 192 and 255) and the clock held
+high, so that the latch is in reset and isum is free. It integrates
+v(isum, ref) from 100 Hz to 10 GHz and refers it to a current at isum by the
+transresistance at 100 Hz. The model draws this noise once a trial, at the
+held level. The comparator's own devices are inside it, so the comparator's
+separate term is printed but no longer drawn. The agreement bench, which
+compares noiseless codes, leaves the deck out.
+
+Before the changes below, nominal runs of the model bench (``signoff sim``
+of signoff/dahlix.toml's model bench, no mismatch, commit a4e0092) read
+0.34, 0.31 and 0.35 LSB rms of trial noise at full scale and an SNDR of
+43.6, 44.6 and 43.5 dB at tt, ss_cold and ff_hot. At tt and 16 uA about
+42 % of it came from the held devices xmh1 to xmh4 and about 35 % from the
+bias block (xps, xd0, xd1 and xrz, through the pedestal line), from the
+per-device contributions of the same .noise run.
+
+12.2 Operating point of the trial noise deck
+--------------------------------------------
+
+The deck's operating point needed gmin stepping, about 2000 Newton
+iterations and 10 to 40 s a point. The input mirror's loop is one cause:
+iin has to start within a few millivolts of its answer. The input side
+reaches isum only through gh, so the deck pins iin near its working voltage
+through 1 mohm and holds gh from a source. The bias amplifier's loop is the
+other: the deck takes nodesets on line, line_slow and line_drive from the
+bias deck of the same run. iref is left out, because it carries the
+amplifier's offset, which each deck draws anew. Some mismatch samples still
+fall back to gmin stepping; the results are the same, only slower. Fewer
+gmin steps (gminsteps=3) were tried and not kept: at ss_cold sample 2 the
+0 uA level then settled on another operating point (15.6 nA of noise
+against 11.0 nA). After a .noise run ngspice returns a wrong current for
+@rsrc[i] (under 0.5 nA in place of 11.7 nA at tt), which the input deck uses for
+the model's input-leak term; see 12.5.
+
+12.3 Source degeneration of the mirror
+--------------------------------------
+
+Each of the four units on both sides of the mirror now stands on its own
+high-resistance poly resistor (W 1, L 30, about 10 kohm at tt, 2.5 kohm a
+side). The held devices' channel noise that reaches isum falls with
+(gamma + g_m R) / (gamma (1 + g_m R)^2), and the held-sample noise, which is
+gh's noise times the held side's effective transconductance, falls with
+1 + g_m R. The input deck and held_noise now take that transconductance
+from an ac run (held current over v(gh) at 10 kHz) rather than from the
+devices' g_m, which is no longer the held side's.
+
+The resistors cost headroom. At 3.1 kohm a side (L 37) the held transfer
+at ss_cold compressed (fit error 0.26 LSB, square term -890 A^-1 against
+-135 at tt) and the SNDR fell to 43.9 dB there. At 2.5 kohm (L 30) the
+switch keeps 142 mV of overdrive at full scale at ss_cold (218 mV before)
+and the held stack 175 mV of margin (mirror_dc, make review style runs).
+
+12.4 Pedestal line filter
+-------------------------
+
+About 3.2 pF from ib_ped to avdd narrows the bias block's line noise before
+xpo copies it six times into isum. It removed less than the contributions
+promised (0.30 to 0.28 LSB at tt with 1.9 kohm a side): the line's own
+gates already hold it near 1 MHz. Both pedestals hang on this line, so a
+slow line after a release moves them together.
+
+12.5 Attempts
+-------------
+
+Nominal model runs, schematic blocks with the extracted ladder, full-scale
+trial noise and held-sample noise in LSB rms, SNDR in dB, at tt, ss_cold
+and ff_hot:
+
+==========================  ==================  ==================  ==================
+Design                      Trial noise         Held-sample noise   SNDR
+==========================  ==================  ==================  ==================
+before                      0.34, 0.31, 0.35    0.42, 0.35, 0.45    43.6, 44.6, 43.5
+3.1 kohm a side             0.30, 0.26, 0.31    0.26, 0.19, 0.30    44.9, 43.9, 44.7
+1.9 kohm a side             0.30, 0.27, 0.32    0.30, 0.23, 0.34    44.6, 45.3, 44.3
+1.2 kohm a side             0.31, 0.28, 0.32    0.33, 0.26, 0.38    44.3, 45.2, 44.1
+1.9 kohm and 1.6 pF         0.29, 0.26, 0.31    0.28, 0.22, 0.33    44.9, 45.6, 44.7
+1.9 kohm and 3.2 pF         0.28, 0.26, 0.30    0.28, 0.21, 0.33    45.0, 45.7, 44.8
+2.5 kohm and 3.2 pF (kept)  0.28, 0.25, 0.29    0.26, 0.19, 0.30    45.2, 45.4, 45.1
+==========================  ==================  ==================  ==================
+
+The model's input-leak term reads the source resistor's current after a
+.noise run, where ngspice returns a wrong value, so the model leaves out
+about 0.18 LSB of offset (11.7 nA at tt). It was found while this deck was
+built and is not mended here; it is listed in signoff/pending.

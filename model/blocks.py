@@ -57,12 +57,17 @@ def held_samples(path):
 # ----------------------------------------------------------------------------
 
 LINES = ["line_ped", "line_mcas", "line_cmp", "line_lcas", "line_master"]
+# The bias amplifier loop's nodes and their names in the trial noise deck
+NODES = {"node_line": "xbias.line", "node_line_slow": "xbias.line_slow", "node_line_drive": "xbias.line_drive"}
 
 
 def bias_lines(setting):
-    """The bias block's line currents, as parameters for the other decks."""
+    """The bias block's line currents, as parameters for the other decks, and
+    the voltages of its amplifier loop."""
     values = spice.run("benches/model_bias.sp", setting)
-    return {name: take(values, name, "model_bias") for name in LINES}
+    lines = {name: take(values, name, "model_bias") for name in LINES}
+    nodes = {name: take(values, name, "model_bias") for name in NODES}
+    return lines, nodes
 
 
 def lines_file(lines):
@@ -137,10 +142,12 @@ def comparator_terms(setting, lines):
     }
 
 
-def trial_terms(setting, gates):
+def trial_terms(setting, gates, nodes):
     """Noise at isum while a trial is weighed, with gh held at its tracked
-    value at each level."""
+    value at each level. The bias loop's voltages from the bias deck start
+    Newton's search, which otherwise falls back to gmin stepping."""
     held = "".join(f".csparam gate_{index}={value:.9g}\n" for index, value in enumerate(gates))
+    held += "".join(f".nodeset v({NODES[name]})={value:.9g}\n" for name, value in nodes.items())
     values = spice.run("benches/model_trial_noise.sp", setting, {"model_trial_gates.spice": held})
     name = "model_trial_noise"
     noise = [take(values, f"trial_noise_estimate_{index}", name) for index in range(len(POLE_LEVELS))]
@@ -150,13 +157,13 @@ def trial_terms(setting, gates):
 def measure(setting, trial_noise=True):
     """Run the block decks and keep the parameters in the run's folder. The
     trial noise deck is left out where only noiseless codes are asked for."""
-    lines = bias_lines(setting)
-    parameters = {"corner": setting.corner, "seed": setting.seed} | lines
+    lines, nodes = bias_lines(setting)
+    parameters = {"corner": setting.corner, "seed": setting.seed} | lines | {"bias_nodes": nodes}
     parameters |= input_terms(setting)
     parameters |= ladder_terms(setting, lines)
     parameters |= comparator_terms(setting, lines)
     if trial_noise:
-        parameters |= trial_terms(setting, parameters["held_gate_voltage"])
+        parameters |= trial_terms(setting, parameters["held_gate_voltage"], nodes)
     (setting.folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters
 

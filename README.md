@@ -7,7 +7,8 @@ power-down pin. One LSB is 62.5 nA.
 
 ## 1. Design
 
-The input current flows into a cascode NMOS mirror with a 6 uA pedestal. The
+The input current flows into a cascode NMOS mirror with a 6 uA pedestal,
+whose units each stand on a source resistor of about 10 kohm. The
 mirror's diode is regulated: a source follower from iin drives the mirror's
 gate gd at low impedance, so the source's 2 pF and the hold capacitor do not
 sit on the diode's 1/g_m. At the end of tracking an NMOS switch, with a
@@ -40,7 +41,7 @@ The blocks are listed in the table below.
 | Block | File | Contents |
 |---|---|---|
 | bias | cells/dahlix_bias.spice | regulated iref diode, cascoded sink units, master and steered boost sinks, bias lines, power-down gating |
-| input mirror | cells/dahlix_mirror.spice | regulated cascode mirror with its follower, held output with its cascode, self-cascoded pedestals, C_gh |
+| input mirror | cells/dahlix_mirror.spice | regulated cascode mirror with its follower and source resistors, held output with its cascode, self-cascoded pedestals and their line filter, C_gh |
 | track switch | cells/dahlix_track_switch.spice | NMOS switch and half-width dummy in the follower's well, drivers |
 | ladder | cells/dahlix_ladder.spice, layout/dahlix_ladder.py | 255 PMOS units of W 0.42 um and L 18 um, 64 master and 128 boost units, cascodes, NMOS steering with its off return to avss, drawn as a common-centroid array |
 | comparator | cells/dahlix_comparator.spice | PMOS diode inputs, replica diode and its switch on isum, NMOS latch reset to vcm, detectors, SR latch |
