@@ -1201,6 +1201,10 @@ at ss_cold compressed (fit error 0.26 LSB, square term -890 A^-1 against
 -135 at tt) and the SNDR fell to 43.9 dB there. At 2.5 kohm (L 30) the
 switch keeps 142 mV of overdrive at full scale at ss_cold (218 mV before)
 and the held stack 175 mV of margin (mirror_dc, make review style runs).
+The held device's drain keeps 25, 43 and 56 mV over saturation at ss_cold,
+tt and ff_hot while the MSB trial holds isum low, and the held current now
+follows isum by 2.94, 0.89 and 0.80 LSB there (held_coupling, against 2.25,
+0.71 and 0.71 LSB before; listed as held_coupling_trials).
 
 12.4 Pedestal line filter
 -------------------------
@@ -1209,7 +1213,10 @@ About 3.2 pF from ib_ped to avdd narrows the bias block's line noise before
 xpo copies it six times into isum. It removed less than the contributions
 promised (0.30 to 0.28 LSB at tt with 1.9 kohm a side): the line's own
 gates already hold it near 1 MHz. Both pedestals hang on this line, so a
-slow line after a release moves them together.
+slow line after a release moves them together. In the signoff run of
+commit 82a37e5 the wake-up row reads 3.23 us at every corner, against
+2.73 us at ss_cold and ff_hot before; which of the two changes moved it was
+not probed.
 
 12.5 Attempts
 -------------

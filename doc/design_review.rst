@@ -545,4 +545,9 @@ the drawn ladder's extraction.
        ff_hot (DC, clock high), which shifts the threshold by -0.13, -0.38
        and -0.50 LSB (comparator_cycle). Replica and sink 22 uA, cut in
        power-down (comparator 146 to 492 nA in power-down).
-
+   * - R21
+     - The model omitted isum's noise during the trials.
+     - serious
+     - Drawn per trial from the core's .noise; 10 kohm source resistors on
+       the mirror units; 3.2 pF on ib_ped.
+     - sndr 44.50 to 45.72 dB, 24 samples (signoff run, 82a37e5).

@@ -164,6 +164,9 @@ def measure(setting, trial_noise=True):
     parameters |= comparator_terms(setting, lines)
     if trial_noise:
         parameters |= trial_terms(setting, parameters["held_gate_voltage"], nodes)
+    else:
+        # the agreement bench converts without noise, so the term is not run
+        parameters["trial_noise_estimate"] = [0.0] * len(POLE_LEVELS)
     (setting.folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters
 
@@ -195,4 +198,4 @@ def build(parameters):
             half=LSB / 2,
             offset=-parameters["threshold"] - LSB / 2,
             noise_levels=levels,
-            noise_rms=np.array(parameters.get("trial_noise_estimate", np.zeros(levels.size)))))
+            noise_rms=np.array(parameters["trial_noise_estimate"])))
