@@ -160,7 +160,7 @@ corner.
 -------------------
 
 The table below gives the characteristics from ``signoff run`` on
-signoff/dahlix.toml and signoff/ladder.toml at commit e27035c. Typ is the tt figure, and min and max are taken over
+signoff/dahlix.toml and signoff/ladder.toml: the ladder's rows at commit e27035c, the converter's rows from the clean-clone CI run of commit 82a37e5, where random-level error and the wake-up, current and controller rows are the signoff run of the same tree. Typ is the tt figure, and min and max are taken over
 the three corners and, where a row has them, the eight mismatch samples of
 each corner. The source column says whether a figure comes from the
 transistors (schematic blocks with the extracted ladder, "extracted" where
@@ -174,32 +174,35 @@ Parameter                   Conditions                    Min        Typ        
 Resolution                                                           8                     bit
 Input range                 full scale                    0                     16         uA                          design
 Conversion rate             20 MHz clock                             2                     MS/s
-Staircase error             16 levels, after endpoint     0.66       1.06       1.06       LSB     1.5                 transistors, staircase
+Staircase error             16 levels, after endpoint     0.00       0.93       0.93       LSB     1.5                 transistors, staircase
                             correction
-Offset                      8 samples a corner            -2         -1 to 1    3          LSB     -4 to 4             transistors, endpoints
-Gain error                  8 samples a corner            -3.4       -1.1 to    5.7        LSB     -8 to 8             transistors, endpoints
-                                                                     5.7
-Random-level error          24 levels on code centres,    1.87       2.51       2.74       LSB     1.5 (project's      transistors, random_levels
+Offset                      8 samples a corner            -2         0 to 1     2          LSB     -4 to 4             transistors, endpoints
+Gain error                  8 samples a corner            0          0 to 3.4   3.4        LSB     -8 to 8             transistors, endpoints
+Random-level error          24 levels on code centres,    2.0                   2.74       LSB     1.5 (project's      transistors, random_levels
                             after endpoint correction                                              own row, missed)
-DNL                         fine ramp, 8 samples a        0.08       0.09 to    0.38       LSB     0.8                 model
+DNL                         fine ramp, 8 samples a        0.09       0.09 to    0.38       LSB     0.8                 model
                             corner                                   0.38
 Ladder DNL                  drawn array, 8 samples a      0.08       0.09 to    0.38       LSB     0.8                 extracted, ladder_weights
                             corner                                   0.38
-SNDR                        -1 dBFS near 49 kHz, 8        44.6       44.8 to    45.9       dB      44                  model
-                            samples a corner                         45.1
-Held-sample noise           full scale, estimate from     0.34       0.41 to    0.45       LSB     0.2 (plan)          model (.noise)
-                            .noise                                   0.42                  rms
-Comparator noise            estimate from .noise          0.077      0.083 to   0.096      LSB                         model (.noise)
-                                                                     0.093                 rms
-Input time constant         worst of 0 to 16 uA           13.3       13.3 to    18.0       ns                          model (.ac)
-                                                                     13.9
-Wake-up time                12 uA, to the first code      2.73       3.23       3.23       us      2 (missed)          transistors, wakeup
+SNDR                        -1 dBFS near 49 kHz, 8        44.50      45.08 to   45.72      dB      44                  model
+                            samples a corner, with every             45.66
+                            noise term
+Held-sample noise           full scale, estimate from     0.19       0.25 to    0.31       LSB     0.2 (plan)          model (.noise)
+                            .noise                                   0.26                  rms
+Noise during the trials     at isum, full scale,          0.22       0.25 to    0.31       LSB                         model (.noise)
+                            estimate from .noise                     0.30                  rms
+Comparator noise            estimate from .noise, part    0.077      0.083 to   0.096      LSB                         model (.noise)
+                            of the noise during the                  0.093                 rms
+                            trials
+Input time constant         worst of 0 to 16 uA           17.3       17.3 to    25.6       ns                          model (.ac)
+                                                                     18.0
+Wake-up time                12 uA, to the first code      3.23       3.23       3.23       us      2 (missed)          transistors, wakeup
                             within 1 LSB
 Power-down current          ff_hot, avdd 0.35 uA and                            4.76       uA      5                   transistors, routed
                             dvdd 4.41 uA                                                                               controller on dvdd
-Active current              tt, avdd 110.8 uA and dvdd               128.7                 uA      200                 transistors, routed
-                            18.0 uA                                                                                    controller on dvdd
-Input loop phase margin     0 to 16 uA, 2 pF source       53.6       57.0       59.5       deg     45                  transistors, input_loop
+Active current              tt, avdd and dvdd                        128.9                 uA      200                 transistors, routed
+                                                                                                                       controller on dvdd
+Input loop phase margin     0 to 16 uA, 2 pF source       58.2       61.6       68.1       deg     45                  transistors, input_loop
 Bias loop phase margin      sink gate line load           45.6       48.3       48.3       deg     45                  transistors, bias_loop
 Controller setup slack      slow corner, 5 % derate       0.30                             ns      0                   routed controller, flow
 Controller hold slack       fast corner, 5 % derate       0.13                             ns      0                   routed controller, flow
@@ -232,8 +235,8 @@ run folders of the sign-off run named in section 6.
 .. figure:: spectrum.png
 
    Spectrum of 4096 samples of a -1 dBFS sine near 49 kHz, the model at tt
-   with the mismatch of sample 1 and its held-sample and comparator noise
-   (estimates from .noise).
+   with the mismatch of sample 1, its held-sample noise and the noise at isum
+   during the trials (estimates from .noise).
 
 .. figure:: dahlix_ladder.png
 

@@ -70,8 +70,13 @@ and SNDR.
 ## 2. Results
 
 The table below gives each row of the specification with its figure from
-`signoff run` on both configurations at commit e27035c, whose circuits,
-testbenches and configurations the later commits leave unchanged.
+`signoff run` on both configurations: the ladder configuration and the
+converter's rows untouched by the later changes at commit e27035c, and the
+converter's rows from the clean-clone CI run of commit 82a37e5 (source-
+degenerated mirror, pedestal line filter, noise at isum during the trials in
+the model). random_levels, staircase_fast, agreement, flow and the logic
+rows are from the signoff run of the same tree where the CI run's folders
+were not read.
 Transistor figures come from the schematic blocks (transistors with estimated
 wire loads, the controller co-simulated from its RTL) with the drawn ladder's
 capacitance extraction. pd_current and active_current run the routed
@@ -81,25 +86,25 @@ row of the project's own configuration (signoff/dahlix.toml).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| staircase_typical | 1.5 LSB | 1.06 | | | transistors | met |
-| staircase | 1.5 LSB | 1.06 | 0.86 | 0.66 | transistors | met |
-| offset, 8 samples | 4 LSB | -1 to 1 | -2 to 1 | 0 to 3 | transistors | met |
-| gain_error, 8 samples | 8 LSB | -1.1 to 5.7 | -3.4 to 3.4 | 0 to 5.7 | transistors | met |
-| random_levels | 1.5 LSB | 2.51 | 1.87 | 2.74 | transistors | open |
-| wakeup | 2 us | 3.23 | 2.73 | 2.73 | transistors | open |
+| staircase_typical | 1.5 LSB | 0.93 | | | transistors | met |
+| staircase | 1.5 LSB | 0.93 | 0.00 | 0.66 | transistors | met |
+| offset, 8 samples | 4 LSB | 0 to 1 | -2 to 1 | 0 to 2 | transistors | met |
+| gain_error, 8 samples | 8 LSB | 0 to 3.4 | 0 to 2.3 | 0 to 3.4 | transistors | met |
+| random_levels | 1.5 LSB | 2.0 to 2.74 over the corners, 2.74 at ff_hot | | | transistors | open |
+| wakeup | 2 us | 3.23 | 3.23 | 3.23 | transistors | open |
 | pd_current | 5 uA | | | 4.76 (avdd 0.35, dvdd 4.41) | transistors, routed controller | met |
-| active_current | 200 uA | 128.7 (avdd 110.8, dvdd 18.0) | | | transistors, routed controller | met |
-| input_loop_stability | 45 deg | 57.0 | 59.5 | 53.6 | transistors | met |
+| active_current | 200 uA | 128.9 | | | transistors, routed controller | met |
+| input_loop_stability | 45 deg | 61.6 | 68.1 | 58.2 | transistors | met |
 | bias_loop_stability | 45 deg | 48.3 | 46.1 | 45.6 | transistors | met |
 | ladder_dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.08 to 0.36 | extracted ladder | met |
-| dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.10 to 0.37 | model | met |
-| sndr, 8 samples | 44 dB | 44.84 to 45.11 | 45.61 to 45.88 | 44.64 to 44.84 | model | met |
-| model_agreement | 0.5 LSB | 0.31 | 0.25 | 0.69 | model and transistors | open at ff_hot |
+| dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.09 to 0.37 | 0.10 to 0.37 | model | met |
+| sndr, 8 samples | 44 dB | 45.08 to 45.66 | 44.50 to 45.72 | 44.80 to 45.27 | model | met |
+| model_agreement | 0.5 LSB | 0 to 0.69 over the corners, 0.69 at ff_hot | | | model and transistors | open at ff_hot |
 | logic_bench | 0 failures | 0 | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.302 and 0.134 | | | routed controller | met |
 | flow_violations | 0 | 0 | | | routed controller | met |
-| sndr_stretch, 8 samples | 47 dB | 44.84 to 45.11 | 45.61 to 45.88 | 44.64 to 44.84 | model | printed |
+| sndr_stretch, 8 samples | 47 dB | 45.08 to 45.66 | 44.50 to 45.72 | 44.80 to 45.27 | model | printed |
 | staircase_3msps (stretch) | 1.5 LSB | 1.19 | 5.91 | code 255 | transistors | printed |
 
 The comparator's isum is reset onto a replica of its diode (Dahlix design
