@@ -111,7 +111,11 @@ The comparator's isum is reset onto a replica of its diode (Dahlix design
 notes, section 11), which took the ss_cold staircase from 20.2 to 0.86 LSB
 and brought the offsets at ss_cold within the limit. The random levels still
 read up to 2.7 LSB off after large input steps, and the model's staircase
-lies 1 to 2 codes below the transistors' from 104 LSB up at ff_hot.
+lies 1 to 2 codes below the transistors' from 104 LSB up at ff_hot. The
+model draws the noise at isum during the trials from a .noise run of the
+core; the mirror's source resistors and the pedestal line's filter keep
+SNDR above 44 dB with it (design notes, section 12), while the wake-up
+reads 3.23 us at every corner.
 signoff/pending gives the reason and the attempts for every
 open row, and doc/design_review.rst the block runs behind them. The datasheet
 (doc/datasheet.rst) gives the characteristics as minimum, typical and
