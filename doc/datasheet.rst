@@ -178,7 +178,7 @@ Staircase error             16 levels, after endpoint     0.00       0.93       
                             correction
 Offset                      8 samples a corner            -2         0 to 1     2          LSB     -4 to 4             transistors, endpoints
 Gain error                  8 samples a corner            0          0 to 3.4   3.4        LSB     -8 to 8             transistors, endpoints
-Random-level error          24 levels on code centres,    2.0                   2.74       LSB     1.5 (project's      transistors, random_levels
+Random-level error          24 levels on code centres,    2.00       2.51       2.74       LSB     1.5 (project's      transistors, random_levels
                             after endpoint correction                                              own row, missed)
 DNL                         fine ramp, 8 samples a        0.09       0.09 to    0.38       LSB     0.8                 model
                             corner                                   0.38

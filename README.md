@@ -90,7 +90,7 @@ row of the project's own configuration (signoff/dahlix.toml).
 | staircase | 1.5 LSB | 0.93 | 0.00 | 0.66 | transistors | met |
 | offset, 8 samples | 4 LSB | 0 to 1 | -2 to 1 | 0 to 2 | transistors | met |
 | gain_error, 8 samples | 8 LSB | 0 to 3.4 | 0 to 2.3 | 0 to 3.4 | transistors | met |
-| random_levels | 1.5 LSB | 2.0 to 2.74 over the corners, 2.74 at ff_hot | | | transistors | open |
+| random_levels | 1.5 LSB | 2.51 | 2.00 | 2.74 | transistors | open |
 | wakeup | 2 us | 3.23 | 3.23 | 3.23 | transistors | open |
 | pd_current | 5 uA | | | 4.76 (avdd 0.35, dvdd 4.41) | transistors, routed controller | met |
 | active_current | 200 uA | 128.9 | | | transistors, routed controller | met |
@@ -99,7 +99,7 @@ row of the project's own configuration (signoff/dahlix.toml).
 | ladder_dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.08 to 0.36 | extracted ladder | met |
 | dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.09 to 0.37 | 0.10 to 0.37 | model | met |
 | sndr, 8 samples | 44 dB | 45.08 to 45.66 | 44.50 to 45.72 | 44.80 to 45.27 | model | met |
-| model_agreement | 0.5 LSB | 0 to 0.69 over the corners, 0.69 at ff_hot | | | model and transistors | open at ff_hot |
+| model_agreement | 0.5 LSB | 0.19 | 0 | 0.69 | model and transistors | open at ff_hot |
 | logic_bench | 0 failures | 0 | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.302 and 0.134 | | | routed controller | met |
