@@ -50,12 +50,13 @@ eb0 b0 0 c0 0 {vdd}
 * ---------------------------------------------------------------------
 * The track switch is open and vhold holds gh at its tracked value at
 * each level, which model_trial_gates.spice gives from the input deck of
-* the same run. The same file sets nodesets on the bias amplifier's loop
-* from the bias deck: without them Newton finds the point only by gmin
-* stepping (about 2000 iterations, 10 s a point at tt). gh then stands still, as on the held capacitor, and the
+* the same run. gh then stands still, as on the held capacitor, and the
 * held-sample noise (which the input deck counts) stays out of this run.
 * The input side reaches isum only through gh, so iin is pinned near its
-* working voltage; its loop then needs no operating point search.
+* working voltage; its loop then needs no operating point search. The
+* same file sets nodesets on the bias amplifier's loop from the bias deck:
+* without them Newton finds the point only by gmin stepping (about 2000
+* iterations, 10 s a point at tt).
 .include model_trial_gates.spice
 rhold  gh    hold  1m
 vhold  hold  0     0
