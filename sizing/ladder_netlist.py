@@ -24,6 +24,7 @@ CASCODE_L = 0.25         # keeps vcas above 0.15 V at ss_cold
 STACK_TOP_W = 0.42       # triode device that sets the units' drain voltage
 STACK_TOP_L = 3
 SWITCH_W = 0.42 / 8      # on switch per unit: isum sits high at ff_hot, leaving it little overdrive
+SWITCH_MAX_W = 3.36      # one finger; b7's switch has 8 times b4's area, so a third of its threshold spread
 OFF_SWITCH_W = 0.42 / 16 # off switch per unit: a few mV, its source sits at avss
 DECAP_W = 10
 DECAP_L = 10
@@ -138,8 +139,8 @@ def netlist():
                               "7.6 um2, gm/ID 6.5, 1.4 % sigma" if first and index == 0 else ""))
         lines.append(pfet(f"xc{bit}", f"steer{bit}", "ib_lcas", f"drain{bit}", cascode_width(units), CASCODE_L,
                           "0.42 um per unit, gm/ID 16" if first else ""))
-        lines.append(nfet(f"xs{bit}on", "isum", f"bit{bit}_t", f"steer{bit}", switch_width(units), 0.15,
-                          "2x density, b4 passed 13.7 of 16 LSB in a 3-sigma draw at ff_hot" if first else ""))
+        lines.append(nfet(f"xs{bit}on", "isum", f"bit{bit}_t", f"steer{bit}", min(SWITCH_MAX_W, switch_width(units)), 0.15,
+                          "0.42 um per 8 units up to one finger; b4 at W 0.42 lost 2.3 LSB at ff_hot" if first else ""))
         lines.append(nfet(f"xs{bit}off", "off_return", f"bit{bit}_b", f"steer{bit}",
                           switch_width(units, OFF_SWITCH_W), 0.15))
 
