@@ -12,7 +12,7 @@ COSIM     = $(COSIM_DIR)/dahlix_cosim.so
 CONFIGS   = $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cosim layout flow logic run test pytest signoff pending tables lint review crossings datasheet clean
+.PHONY: all deps cosim layout flow logic run test pytest signoff pending tables lint review crossings offset_draws datasheet clean
 
 all: cosim layout
 
@@ -103,10 +103,11 @@ REVIEW_DIR     = build/review
 REVIEW_BENCHES = bias_dc bias_loop bias_wake ladder_dc mirror_dc track_step input_loop \
                  held_noise held_coupling comparator_cycle
 CORNERS        = tt ss_cold ff_hot
+JOBS          ?= 2
 
 # One logged run: configuration, bench, corner, extra options, log name. Every
 # run is logged with its exit status, so misses are recorded as well.
-review_run = signoff sim $(1) $(2) --corner $(3) $(4) -j 2 --out $(REVIEW_DIR)/runs/$(5) \
+review_run = signoff sim $(1) $(2) --corner $(3) $(4) -j $(JOBS) --out $(REVIEW_DIR)/runs/$(5) \
 	> $(REVIEW_DIR)/$(5).log 2>&1; \
 	echo "exit status $$?" >> $(REVIEW_DIR)/$(5).log; \
 	echo "$(5): $$(head -n 1 $(REVIEW_DIR)/$(5).log)"
@@ -128,6 +129,19 @@ review: cosim layout
 		$(call review_run,review/blocks.toml,comparator_cycle,$$corner,-D source_offset_mv=$$1,comparator_cycle.$$corner.source_$$2); \
 	done; done
 	@$(call review_run,review/blocks.toml,reset_source_op,ss_cold,,reset_source_op.ss_cold)
+
+# ----------------------------------------------------------------------------
+# Endpoints over 24 mismatch draws a corner, once outside CI
+# ----------------------------------------------------------------------------
+
+# The offset and gain_error rows hold eight draws a corner in CI. This run
+# takes 24 draws of the same seeds at each corner; its figures and misses are
+# recorded in the design notes.
+offset_draws: cosim layout
+	@mkdir -p $(REVIEW_DIR)
+	@for corner in $(CORNERS); do \
+		$(call review_run,signoff/dahlix.toml,endpoints,$$corner,--samples 24,endpoints.$$corner.samples24); \
+	done
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, once outside CI
