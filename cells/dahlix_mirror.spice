@@ -13,27 +13,27 @@ xpdn  pdb    pd     avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.
 * ---------------------------------------------------------------------
 * Pedestal sources
 * ---------------------------------------------------------------------
-* Every branch is a self-cascode. The lower units (4/8, one in the diode,
+* Every branch is a self-cascode. The lower units (8/8, one in the diode,
 * six in each pedestal) set the current, and the wide upper devices hold
 * their drains at the same voltage, so iin and isum can sit apart.
-xpdl  pdm    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 8 for matching: the six units carry 96 LSB, so 1 % is 1 LSB
-xpdu  pdd    ib_ped pdm  avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16x the unit's W/L
+xpdl  pdm    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2 for matching (six units carry 96 LSB, 1 % is 1 LSB); W/L 1 keeps iin's headroom at ss_cold
+xpdu  pdd    ib_ped pdm  avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8x the unit's W/L
 
-xpi1  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units, I_p = 6 uA for tau
-xpi2  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpi3  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpi4  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpi5  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpi6  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpiu  pid    ib_ped pim  avdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 16x the units' W/L
+xpi1  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ six units, I_p = 6 uA for tau
+xpi2  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpi3  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpi4  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpi5  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpi6  pim    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpiu  pid    ib_ped pim  avdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8x the units' W/L
 
-xpo1  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched copy of the six
-xpo2  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpo3  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpo4  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpo5  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpo6  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpou  pod    ib_ped pom  avdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 16x the units' W/L
+xpo1  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched copy of the six
+xpo2  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo3  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo4  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo5  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo6  pom    ib_ped avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpou  pod    ib_ped pom  avdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8x the units' W/L
 
 * Power-down cuts every branch and grounds the gate line. The diode then
 * recovers the line from below with its own large current, which is far

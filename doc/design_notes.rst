@@ -1241,3 +1241,130 @@ The model's input-leak term reads the source resistor's current after a
 .noise run, where ngspice returns a wrong value, so the model leaves out
 about 0.18 LSB of offset (11.7 nA at tt). It was found while this deck was
 built and is not mended here; it is listed in signoff/pending.
+
+13. Offset over 24 draws a corner
+=================================
+
+The offset row holds eight mismatch draws a corner in CI, and none of them
+fell in the tail that a wider run showed. ``make offset_draws`` runs the
+endpoints testbench (8 LSB and then 232 LSB, each converted twice, the
+extracted ladder) with 24 draws at each corner, the first eight being CI's.
+Its logs go to build/review. The figures below are from that target or from
+probe runs of the same decks (the run folder's deck and cells rerun by hand
+with the same seed and signoff's ngspice settings, schematic blocks with the
+extracted ladder).
+
+13.1 The misses
+---------------
+
+At commit 88755db the run read offsets of -5 to 1, -5 to 1 and 0 to 8 LSB at
+tt, ss_cold and ff_hot. Sample 21 read code 3 for 8 LSB at tt and at
+ss_cold, and ff_hot samples 15 and 18 read code 16 (sample 15 also gave a
+gain error of -9.1 LSB, against 8 LSB).
+
+13.2 Steering switch overdrive at ff_hot
+----------------------------------------
+
+At ff_hot isum sits near 1.13 V, so the NMOS on switches, gate at avdd and
+source at isum, have little overdrive, and a switch whose threshold is drawn
+high holds its bit short. b4's switch (W 0.42, L 0.15) was at the units'
+current density with the smallest area. With b4's on switch at W 0.84 the
+same draws of ff_hot samples 15 and 18 read codes 8 and 9 at 8 LSB (probe
+runs). Two wider cuts were not kept:
+
+- b4 to b7 at twice their width: b7's W 6.72 was drawn as two fingers,
+  which put one more device into the extraction, and every comparator device
+  after the ladder then took another mismatch draw. That run (tt, offsets -1
+  to 4 LSB, gain error 8 LSB in sample 4) could not be compared with the run
+  before it.
+- b4 to b6 at twice their width: pd_current at ff_hot rose from 4.76 to
+  5.09 uA (avdd from 0.35 to 0.67 uA; signoff run of commit 35fce86),
+  against 5 uA. In power-down the off bits' on switches have their gate at
+  avss and their drain at isum, near 1.6 V. With the off return's device
+  cut in power-down the current was still 5.08 uA, so it does not flow
+  through the off return. With b4 alone widened it is 4.76 uA again.
+
+The off switches, whose sources sit at avss, keep their width. DRC, LVS,
+extraction and ladder_dnl were rerun on the new layout (signoff run of
+signoff/ladder.toml, pass), and the extraction holds 812 devices as before.
+
+13.3 Static offset of sample 21
+-------------------------------
+
+A DC deck holds isum at ref's voltage with the clock high, the track switch
+closed and 8 LSB at the input, and reads the current into isum against the
+same deck without mismatch. In sample 21 it was 3.13 LSB off at tt and
+3.77 LSB at ss_cold, toward low codes. Each block's share was found by
+enlarging its devices in the same draw, which keeps every draw and shrinks
+its effect:
+
+=======================================  ==========  ==========
+Change in the DC deck                    tt          ss_cold
+=======================================  ==========  ==========
+none                                     3.13        3.77
+pedestal units W 4, L 8                  2.49        3.00
+pedestal units W 8, L 8                  2.52
+mirror units W 32 (tt), W 64 L 12 (ss)   3.15        3.09 (with pedestal L 8)
+comparator sinks L 8                     3.18
+comparator diode pair W 32 L 4                       1.40 (with pedestal L 8)
+=======================================  ==========  ==========
+
+The pedestal units (96 LSB on each side) are now at W 8, L 8. At W 4, L 8
+they needed more gate drive, and the pedestal into iin lost headroom at
+ss_cold: sndr there read 43.03 to 44.51 dB, five of eight samples under
+44 dB (signoff run of commit 35fce86, held gain 1.005 to 1.024). W 8, L 8
+keeps the W/L of the first units and reads 44.55 to 45.65 dB at ss_cold
+(model bench, eight samples). The comparator's
+diode pair carries most of what is left, but its size sets C_isum, so it was
+not enlarged; the table's row for it is a decomposition, not a design.
+
+13.4 The trial at the latch release
+-----------------------------------
+
+A probe of tt sample 21 (pedestal at L 8) held the clock high from the
+rising edge of the b2 trial in the kept frame, so that this trial settled.
+isum then came to 6.38 mV below ref, but at the time of the latch release it
+was 1.70 mV below, and in the normal run 1.30 mV. After the reset pulse it
+first rose by 2.4 mV for about 6 ns and then approached its settled value
+with a time constant of about 28 ns. An .ac run of the same core with the
+clock high and the bits off gives isum 191 to 200 fF and 24 uS, so isum's own pole is near
+8 ns and is not the slow part. b2's cascode source (drain2) sat 24 mV lower
+with the bit off, when its steering node is at avss, than with the bit on,
+and when the bit switched on it was kicked 52 mV above its on-state level
+and relaxed over 20 to 30 ns, feeding isum through the cascode. At ss_cold
+the same trial started 1.5 mV above ref at the end of the pulse, with rep
+1.7 mV above ref in that draw, and read 0.19 mV above ref at the release,
+against 4.4 mV below when settled, so it was rejected. This is the memory
+listed as comparator_recovery; random_levels shares it.
+
+13.5 Attempts
+-------------
+
+Endpoints offsets in LSB over 24 draws (``make offset_draws``), or sample 21
+alone where the table says probe:
+
+==========================================  ================  ================  ================
+Design                                      tt                ss_cold           ff_hot
+==========================================  ================  ================  ================
+before (88755db)                            -5 to 1           -5 to 1           0 to 8
+on switches twice as wide, b7 in two        -1 to 4, other    not run           not run
+fingers                                     draws
+on switches of b4 to b6 twice as wide       -5 (probe)        -5 (probe)        0 and 1 (probes
+                                                                                of 15 and 18)
+and pedestal units at L 8 (35fce86)         -2 to 1           -5 to 1           0 to 1
+and delay inverters at L 5 (longer pulse)   -2 (probe)        -5 (probe)        not run
+and delay inverters at L 6                  -2 (probe)        -2 (probe)        not run
+b4 alone twice as wide, pedestal units      -2 (probe)        -5 (probe)        0 and 1 (probes
+W 8, L 8 (kept)                                                                 of 15 and 18)
+==========================================  ================  ================  ================
+
+With the delay inverters at L 6, rs fell 0.6 to 1.1 ns after the rising
+edge, so no pulse was made and isum was free from then on (the delay chain's
+own nodes were not probed). That moved sample 21 to code 6 at tt and ss_cold, but the pulse takes
+up the steering charge of the bits and the previous trial's excess
+(sections 11.2 and 11.3), and its loss was run through no other testbench,
+so it was not kept. Commit 35fce86's gain errors over the same run are
+-3.4 to 3.4, -5.7 to 1.1 and 0 to 4.6 LSB. The kept design was run over the
+24 draws at ff_hot alone (section 13.6); at tt and ss_cold only sample 21 was
+probed. The offset over 24 draws still misses at ss_cold and is listed in
+signoff/pending.

@@ -551,3 +551,9 @@ the drawn ladder's extraction.
      - Drawn per trial from the core's .noise; 10 kohm source resistors on
        the mirror units; 3.2 pF on ib_ped.
      - sndr 44.50 to 45.72 dB, 24 samples (signoff run, 82a37e5).
+   * - R22
+     - Offset beyond 4 LSB in a 24-draw run.
+     - serious
+     - b4's on switch twice as wide; pedestal units at W 8, L 8.
+     - make offset_draws (35fce86): -2 to 1, -5 to 1, 0 to 1 LSB; ss_cold
+       sample 21 still misses (listed).

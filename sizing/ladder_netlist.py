@@ -23,9 +23,8 @@ CASCODE_W = 0.42         # per unit of current, so every cascode runs at one den
 CASCODE_L = 0.25         # keeps vcas above 0.15 V at ss_cold
 STACK_TOP_W = 0.42       # triode device that sets the units' drain voltage
 STACK_TOP_L = 3
-SWITCH_W = 0.42 / 8      # on switch per unit: isum sits high at ff_hot, leaving it little overdrive
-SWITCH_MAX_W = 3.36      # one finger; b7's switch has 8 times b4's area, so a third of its threshold spread
-OFF_SWITCH_W = 0.42 / 16 # off switch per unit: a few mV, its source sits at avss
+SWITCH_W = 0.42 / 16     # a few mV across a steering switch at ss_cold
+SWITCH_MIN_W = 0.84      # on switches of b4 up: b4 at W 0.42 held its bit short at ff_hot
 DECAP_W = 10
 DECAP_L = 10
 RETURN_W = 20            # tens of ohms, off return within a few mV of avss
@@ -66,8 +65,15 @@ def cascode_width(units):
     return round(CASCODE_W * units, 4)
 
 
-def switch_width(units, per_unit=SWITCH_W):
-    return max(0.42, round(per_unit * units, 4))
+def switch_width(units):
+    return max(0.42, round(SWITCH_W * units, 4))
+
+
+def on_switch_width(units):
+    # In power-down the off bits' on switches, gate at avss and drain at isum,
+    # leak to the substrate at ff_hot (0.32 uA more with b4 to b6 at twice the
+    # width, none of it through the off return), so only b4's is widened.
+    return max(SWITCH_MIN_W, switch_width(units)) if units >= 16 else switch_width(units)
 
 
 # ==============================================================================
@@ -123,13 +129,13 @@ def netlist():
                           "two units for each master unit" if index == 0 else ""))
     lines.append(pfet("xbc", "boost_out", "ib_lcas", "boost_drain", cascode_width(BOOST_UNITS), CASCODE_L,
                       "bit cascode density"))
-    lines.append(nfet("xbs", "vgp", "boost_t", "boost_out", switch_width(BOOST_UNITS, OFF_SWITCH_W), 0.15,
+    lines.append(nfet("xbs", "vgp", "boost_t", "boost_out", switch_width(BOOST_UNITS), 0.15,
                       "triode, a few mV"))
 
     for bit in reversed(range(BITS)):
         units = 2 ** bit
         lines += section(f"Bit {bit}, {units} unit{'s' if units > 1 else ''}")
-        size = max(1.0, switch_width(units, OFF_SWITCH_W) / 1.68)
+        size = max(1.0, switch_width(units) / 1.68)
         lines += inverter(f"xd{bit}a", f"bit{bit}_b", f"b{bit}", 0.42 * size, 0.84 * size,
                           "long against leakage at 125 C" if bit == BITS - 1 else "")
         lines += inverter(f"xd{bit}b", f"bit{bit}_t", f"bit{bit}_b", 0.42 * size, 0.84 * size)
@@ -139,10 +145,10 @@ def netlist():
                               "7.6 um2, gm/ID 6.5, 1.4 % sigma" if first and index == 0 else ""))
         lines.append(pfet(f"xc{bit}", f"steer{bit}", "ib_lcas", f"drain{bit}", cascode_width(units), CASCODE_L,
                           "0.42 um per unit, gm/ID 16" if first else ""))
-        lines.append(nfet(f"xs{bit}on", "isum", f"bit{bit}_t", f"steer{bit}", min(SWITCH_MAX_W, switch_width(units)), 0.15,
-                          "0.42 um per 8 units up to one finger; b4 at W 0.42 lost 2.3 LSB at ff_hot" if first else ""))
+        lines.append(nfet(f"xs{bit}on", "isum", f"bit{bit}_t", f"steer{bit}", on_switch_width(units), 0.15,
+                          "triode, a few mV at ss_cold" if first else ""))
         lines.append(nfet(f"xs{bit}off", "off_return", f"bit{bit}_b", f"steer{bit}",
-                          switch_width(units, OFF_SWITCH_W), 0.15))
+                          switch_width(units), 0.15))
 
     lines += section("Off-current return")
     lines += ["* Off bits return to avss through a triode device. A diode here sat",

@@ -22,8 +22,10 @@ difference, a second diode carries the bias alone, and both feed a
 cross-coupled NMOS latch that is reset to a common-mode voltage while the
 clock is high. From the latch's decision until a pulse after the next rising
 edge, isum is held on a replica of its own diode at 20 times the width, so
-every trial starts from balance whatever the trials before it, and the trial
-then settles free until the latch is released. A SystemVerilog controller runs the 10-cycle frame and the
+every trial starts near balance, and the trial then settles free until the
+latch is released. The trials before it still reach that value through the
+ladder's cascode sources, which settle over 20 to 30 ns after a bit switches
+on (design notes, section 13). A SystemVerilog controller runs the 10-cycle frame and the
 wake-up sequence, and holds the MSB trial on the ladder while the switch is
 closed, so isum never meets a larger difference than the MSB decision's own.
 Every bias comes from the 1 uA reference through one bias block, whose
@@ -142,7 +144,9 @@ Other targets are `make review` (block testbenches at every corner, the
 30 ns pd pulse, the gate-line step, and the seeded mismatch runs of the
 design review, logged in build/review), `make crossings` (each block's
 shortest testbench at the crossings of the specification's ranges, logged in
-build/review), `make layout` (the ladder's GDS in build/gds), `make flow`
+build/review), `make offset_draws` (the endpoints testbench with 24 mismatch
+draws at each corner, logged in build/review; JOBS sets its cores), `make
+layout` (the ladder's GDS in build/gds), `make flow`
 (the controller through the OpenROAD flow, in build/flow), `make logic` (the
 controller's testbench and reset test in Icarus), `make datasheet` (the
 datasheet's curves, drawn from build/signoff/dahlix/spec after a sign-off
