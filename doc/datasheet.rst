@@ -154,13 +154,13 @@ estimated wire loads and the drawn ladder's capacitance extraction, with the
 controller co-simulated from its RTL unless stated otherwise. Model figures
 come from the Python model, whose parameters are block simulations at the
 same corner and seed. Mismatch figures cover eight fixed seeds at each
-corner.
+corner, or 24 where the row says so.
 
 6.2 Characteristics
 -------------------
 
 The table below gives the characteristics from ``signoff run`` on
-signoff/dahlix.toml and signoff/ladder.toml: the ladder's rows at commit e27035c, the converter's rows from the clean-clone CI run of commit 82a37e5, where random-level error and the wake-up, current and controller rows are the signoff run of the same tree. Typ is the tt figure, and min and max are taken over
+signoff/dahlix.toml and signoff/ladder.toml: the ladder's rows and the converter's rows from the clean-clone CI run of commit ea75e77, except the 24-sample offset row, which is ``make offset_draws`` on the same commit. Typ is the tt figure, and min and max are taken over
 the three corners and, where a row has them, the eight mismatch samples of
 each corner. The source column says whether a figure comes from the
 transistors (schematic blocks with the extracted ladder, "extracted" where
@@ -176,37 +176,39 @@ Input range                 full scale                    0                     
 Conversion rate             20 MHz clock                             2                     MS/s
 Staircase error             16 levels, after endpoint     0.00       0.93       0.93       LSB     1.5                 transistors, staircase
                             correction
-Offset                      8 samples a corner            -2         0 to 1     2          LSB     -4 to 4             transistors, endpoints
+Offset                      8 samples a corner            -2         0 to 1     1          LSB     -4 to 4             transistors, endpoints
+Offset, 24 samples          24 samples a corner           -5         -2 to 1    1          LSB     -4 to 4 (missed     transistors, make
+                            (commit ea75e77)                                                     at ss_cold)         offset_draws
 Gain error                  8 samples a corner            0          0 to 3.4   3.4        LSB     -8 to 8             transistors, endpoints
 Random-level error          24 levels on code centres,    2.00       2.51       2.74       LSB     1.5 (project's      transistors, random_levels
                             after endpoint correction                                              own row, missed)
-DNL                         fine ramp, 8 samples a        0.09       0.09 to    0.38       LSB     0.8                 model
-                            corner                                   0.38
-Ladder DNL                  drawn array, 8 samples a      0.08       0.09 to    0.38       LSB     0.8                 extracted, ladder_weights
-                            corner                                   0.38
-SNDR                        -1 dBFS near 49 kHz, 8        44.50      45.08 to   45.72      dB      44                  model
-                            samples a corner, with every             45.66
+DNL                         fine ramp, 8 samples a        0.05       0.06 to    0.37       LSB     0.8                 model
+                            corner                                   0.37
+Ladder DNL                  drawn array, 8 samples a      0.04       0.04 to    0.37       LSB     0.8                 extracted, ladder_weights
+                            corner                                   0.37
+SNDR                        -1 dBFS near 49 kHz, 8        44.31      45.22 to   45.77      dB      44                  model
+                            samples a corner, with every             45.62
                             noise term
-Held-sample noise           full scale, estimate from     0.19       0.25 to    0.31       LSB     0.2 (plan)          model (.noise)
+Held-sample noise           full scale, estimate from     0.19       0.25 to    0.30       LSB     0.2 (plan)          model (.noise)
                             .noise                                   0.26                  rms
-Noise during the trials     at isum, full scale,          0.22       0.25 to    0.31       LSB                         model (.noise)
-                            estimate from .noise                     0.30                  rms
+Noise during the trials     at isum, full scale,          0.23       0.26 to    0.30       LSB                         model (.noise)
+                            estimate from .noise                     0.29                  rms
 Comparator noise            estimate from .noise, part    0.077      0.083 to   0.096      LSB                         model (.noise)
                             of the noise during the                  0.093                 rms
                             trials
-Input time constant         worst of 0 to 16 uA           17.3       17.3 to    25.6       ns                          model (.ac)
+Input time constant         worst of 0 to 16 uA           17.4       17.4 to    25.8       ns                          model (.ac)
                                                                      18.0
 Wake-up time                12 uA, to the first code      3.23       3.23       3.23       us      2 (missed)          transistors, wakeup
                             within 1 LSB
 Power-down current          ff_hot, avdd 0.35 uA and                            4.76       uA      5                   transistors, routed
                             dvdd 4.41 uA                                                                               controller on dvdd
-Active current              tt, avdd and dvdd                        128.9                 uA      200                 transistors, routed
+Active current              tt, avdd and dvdd                        129.0                 uA      200                 transistors, routed
                                                                                                                        controller on dvdd
-Input loop phase margin     0 to 16 uA, 2 pF source       58.2       61.6       68.1       deg     45                  transistors, input_loop
+Input loop phase margin     0 to 16 uA, 2 pF source       58.1       61.6       69.4       deg     45                  transistors, input_loop
 Bias loop phase margin      sink gate line load           45.6       48.3       48.3       deg     45                  transistors, bias_loop
 Controller setup slack      slow corner, 5 % derate       0.30                             ns      0                   routed controller, flow
 Controller hold slack       fast corner, 5 % derate       0.13                             ns      0                   routed controller, flow
-Staircase error at 3 MS/s   30 MHz clock (stretch)        1.19       1.19       code 255   LSB     1.5 (missed)        transistors, staircase_fast
+Staircase error at 3 MS/s   30 MHz clock (stretch)        1.52       1.52       code 255   LSB     1.5 (missed)        transistors, staircase_fast
 ==========================  ============================  =========  =========  =========  ======  ==================  ===========================
 
 The noise rows are estimates from .noise, because ngspice's devices are silent in

@@ -1354,8 +1354,8 @@ on switches of b4 to b6 twice as wide       -5 (probe)        -5 (probe)        
 and pedestal units at L 8 (35fce86)         -2 to 1           -5 to 1           0 to 1
 and delay inverters at L 5 (longer pulse)   -2 (probe)        -5 (probe)        not run
 and delay inverters at L 6                  -2 (probe)        -2 (probe)        not run
-b4 alone twice as wide, pedestal units      -2 (probe)        -5 (probe)        0 and 1 (probes
-W 8, L 8 (kept)                                                                 of 15 and 18)
+b4 alone twice as wide, pedestal units      -2 to 1           -5 to 1           0 to 1
+W 8, L 8 (kept, ea75e77)
 ==========================================  ================  ================  ================
 
 With the delay inverters at L 6, rs fell 0.6 to 1.1 ns after the rising
@@ -1363,8 +1363,7 @@ edge, so no pulse was made and isum was free from then on (the delay chain's
 own nodes were not probed). That moved sample 21 to code 6 at tt and ss_cold, but the pulse takes
 up the steering charge of the bits and the previous trial's excess
 (sections 11.2 and 11.3), and its loss was run through no other testbench,
-so it was not kept. Commit 35fce86's gain errors over the same run are
--3.4 to 3.4, -5.7 to 1.1 and 0 to 4.6 LSB. The kept design was run over the
-24 draws at ff_hot alone (section 13.6); at tt and ss_cold only sample 21 was
-probed. The offset over 24 draws still misses at ss_cold and is listed in
-signoff/pending.
+so it was not kept. Gain errors over the same run are -3.4 to 3.4, -5.7 to 1.1 and 0 to 4.6 LSB
+at commit 35fce86, and -3.4 to 3.4, -3.4 to 3.4 and 0 to 4.6 LSB with the
+kept design, whose ss_cold sample 21 reads codes 3 and 225. The offset over
+24 draws still misses at ss_cold and is listed in signoff/pending.

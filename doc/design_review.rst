@@ -555,5 +555,5 @@ the drawn ladder's extraction.
      - Offset beyond 4 LSB in a 24-draw run.
      - serious
      - b4's on switch twice as wide; pedestal units at W 8, L 8.
-     - make offset_draws (35fce86): -2 to 1, -5 to 1, 0 to 1 LSB; ss_cold
+     - make offset_draws (ea75e77): -2 to 1, -5 to 1, 0 to 1 LSB; ss_cold
        sample 21 still misses (listed).

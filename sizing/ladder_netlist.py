@@ -71,8 +71,8 @@ def switch_width(units):
 
 def on_switch_width(units):
     # In power-down the off bits' on switches, gate at avss and drain at isum,
-    # leak to the substrate at ff_hot (0.32 uA more with b4 to b6 at twice the
-    # width, none of it through the off return), so only b4's is widened.
+    # leak at ff_hot (0.32 uA more with b4 to b6 at twice the width, none of it
+    # through the off return), so only b4's is widened.
     return max(SWITCH_MIN_W, switch_width(units)) if units >= 16 else switch_width(units)
 
 
@@ -147,8 +147,7 @@ def netlist():
                           "0.42 um per unit, gm/ID 16" if first else ""))
         lines.append(nfet(f"xs{bit}on", "isum", f"bit{bit}_t", f"steer{bit}", on_switch_width(units), 0.15,
                           "triode, a few mV at ss_cold" if first else ""))
-        lines.append(nfet(f"xs{bit}off", "off_return", f"bit{bit}_b", f"steer{bit}",
-                          switch_width(units), 0.15))
+        lines.append(nfet(f"xs{bit}off", "off_return", f"bit{bit}_b", f"steer{bit}", switch_width(units), 0.15))
 
     lines += section("Off-current return")
     lines += ["* Off bits return to avss through a triode device. A diode here sat",

@@ -73,12 +73,8 @@ and SNDR.
 
 The table below gives each row of the specification with its figure from
 `signoff run` on both configurations: the ladder configuration and the
-converter's rows untouched by the later changes at commit e27035c, and the
-converter's rows from the clean-clone CI run of commit 82a37e5 (source-
-degenerated mirror, pedestal line filter, noise at isum during the trials in
-the model). random_levels, staircase_fast, agreement, flow and the logic
-rows are from the signoff run of the same tree where the CI run's folders
-were not read.
+converter's rows from the clean-clone CI run of commit ea75e77 (b4's wider
+on switch, pedestal units at W 8, L 8), read from that run's folders.
 Transistor figures come from the schematic blocks (transistors with estimated
 wire loads, the controller co-simulated from its RTL) with the drawn ladder's
 capacitance extraction. pd_current and active_current run the routed
@@ -90,24 +86,24 @@ row of the project's own configuration (signoff/dahlix.toml).
 |---|---|---|---|---|---|---|
 | staircase_typical | 1.5 LSB | 0.93 | | | transistors | met |
 | staircase | 1.5 LSB | 0.93 | 0.00 | 0.66 | transistors | met |
-| offset, 8 samples | 4 LSB | 0 to 1 | -2 to 1 | 0 to 2 | transistors | met |
+| offset, 8 samples | 4 LSB | 0 to 1 | -2 to 1 | 0 to 1 | transistors | met |
 | gain_error, 8 samples | 8 LSB | 0 to 3.4 | 0 to 2.3 | 0 to 3.4 | transistors | met |
 | random_levels | 1.5 LSB | 2.51 | 2.00 | 2.74 | transistors | open |
 | wakeup | 2 us | 3.23 | 3.23 | 3.23 | transistors | open |
 | pd_current | 5 uA | | | 4.76 (avdd 0.35, dvdd 4.41) | transistors, routed controller | met |
-| active_current | 200 uA | 128.9 | | | transistors, routed controller | met |
-| input_loop_stability | 45 deg | 61.6 | 68.1 | 58.2 | transistors | met |
+| active_current | 200 uA | 129.0 | | | transistors, routed controller | met |
+| input_loop_stability | 45 deg | 61.6 | 69.4 | 58.1 | transistors | met |
 | bias_loop_stability | 45 deg | 48.3 | 46.1 | 45.6 | transistors | met |
-| ladder_dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.08 to 0.37 | 0.08 to 0.36 | extracted ladder | met |
-| dnl, 8 samples | 0.8 LSB | 0.09 to 0.38 | 0.09 to 0.37 | 0.10 to 0.37 | model | met |
-| sndr, 8 samples | 44 dB | 45.08 to 45.66 | 44.50 to 45.72 | 44.80 to 45.27 | model | met |
+| ladder_dnl, 8 samples | 0.8 LSB | 0.04 to 0.37 | 0.05 to 0.36 | 0.04 to 0.35 | extracted ladder | met |
+| dnl, 8 samples | 0.8 LSB | 0.06 to 0.37 | 0.05 to 0.37 | 0.06 to 0.35 | model | met |
+| sndr, 8 samples | 44 dB | 45.22 to 45.62 | 44.31 to 45.77 | 44.85 to 45.20 | model | met |
 | model_agreement | 0.5 LSB | 0.19 | 0 | 0.69 | model and transistors | open at ff_hot |
 | logic_bench | 0 failures | 0 | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | flow_setup_slack, flow_hold_slack | 0 ns | 0.302 and 0.134 | | | routed controller | met |
 | flow_violations | 0 | 0 | | | routed controller | met |
-| sndr_stretch, 8 samples | 47 dB | 45.08 to 45.66 | 44.50 to 45.72 | 44.80 to 45.27 | model | printed |
-| staircase_3msps (stretch) | 1.5 LSB | 1.19 | 5.91 | code 255 | transistors | printed |
+| sndr_stretch, 8 samples | 47 dB | 45.22 to 45.62 | 44.31 to 45.77 | 44.85 to 45.20 | model | printed |
+| staircase_3msps (stretch) | 1.5 LSB | 1.52 | 6.00 | code 255 | transistors | printed |
 
 The comparator's isum is reset onto a replica of its diode (Dahlix design
 notes, section 11), which took the ss_cold staircase from 20.2 to 0.86 LSB
@@ -117,7 +113,9 @@ lies 1 to 2 codes below the transistors' from 104 LSB up at ff_hot. The
 model draws the noise at isum during the trials from a .noise run of the
 core; the mirror's source resistors and the pedestal line's filter keep
 SNDR above 44 dB with it (design notes, section 12), while the wake-up
-reads 3.23 us at every corner.
+reads 3.23 us at every corner. Over 24 mismatch draws a corner (`make
+offset_draws`, design notes section 13) one draw at ss_cold still reads an
+offset of -5 LSB; it is listed in signoff/pending.
 signoff/pending gives the reason and the attempts for every
 open row, and doc/design_review.rst the block runs behind them. The datasheet
 (doc/datasheet.rst) gives the characteristics as minimum, typical and
@@ -159,13 +157,16 @@ netgen, the SKY130 PDK and signoff are taken from the machine.
 ## 4. CI runs
 
 `.ci/run` was run on clean clones beside the shared folder with an empty
-HOME on this 8-core machine. The last run, of commit 559c24a on all eight
+HOME on this 8-core machine. The last run, of commit ea75e77 on all eight
 cores, ended in SIGNOFF OPEN on signoff/dahlix.toml (wakeup, model_agreement
 and random_levels open, all three planted faults caught) and SIGNOFF PASS on
-signoff/ladder.toml, with exit 0, and its figures equal those of section 2.
-The earlier runs are kept for the two-core figure: commit f6122b5 on two
-cores and commit ce5989a on six, pinned with taskset and at the same time on
-separate cores, then commit 00e614c on all eight.
+signoff/ladder.toml, with exit 0, and gave the figures of section 2. It took
+220 core-minutes, over the 180 that the project allows; another simulation
+used two to three of the cores for most of its wall time. The run is listed
+in signoff/pending (ci_core_minutes). The earlier runs are kept for the
+two-core figure: commit f6122b5 on two cores and commit ce5989a on six,
+pinned with taskset and at the same time on separate cores, then commit
+00e614c and 559c24a on all eight.
 
 | Run | Commit | Cores | Wall time | CPU time of the whole run |
 |---|---|---|---|---|
@@ -173,6 +174,7 @@ separate cores, then commit 00e614c on all eight.
 | six-core run (taskset) | ce5989a | 6 | 31.0 min | 128 core-minutes |
 | eight-core run | 00e614c | 8 | 29.9 min | 152 core-minutes |
 | eight-core run | 559c24a | 8 | 33.8 min | 155 core-minutes |
+| eight-core run, two to three cores shared | ea75e77 | 8 | 52.3 min | 220 core-minutes |
 
 The CPU time is user plus system time of `.ci/run` and everything it
 started (GNU time), builds and unit tests included. The converter
