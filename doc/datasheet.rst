@@ -125,6 +125,11 @@ The wake-up time is the time from the release to the first code after which
 every code stays within 1 LSB of the settled code, with 12 uA at the input.
 Its figures are in section 6. The first codes after a release still carry
 the ladder's gate line settling, which was parked at avdd in power-down.
+The wakeup testbench stores its last code 3.23 us after the release. In the
+clean-clone CI run of commit ea75e77 that code is still 2 and 5 LSB from the
+settled code at ss_cold and ff_hot; at tt it is within 1 LSB, but no later
+code shows that it stays there. The figures of section 6 are therefore lower
+bounds.
 
 5.3 Power-up
 ------------
@@ -178,7 +183,7 @@ Staircase error             16 levels, after endpoint     0.00       0.93       
                             correction
 Offset                      8 samples a corner            -2         0 to 1     1          LSB     -4 to 4             transistors, endpoints
 Offset, 24 samples          24 samples a corner           -5         -2 to 1    1          LSB     -4 to 4 (missed     transistors, make
-                            (commit ea75e77)                                                     at ss_cold)         offset_draws
+                            (commit ea75e77)                                                       at ss_cold)         offset_draws
 Gain error                  8 samples a corner            0          0 to 3.4   3.4        LSB     -8 to 8             transistors, endpoints
 Random-level error          24 levels on code centres,    2.00       2.51       2.74       LSB     1.5 (project's      transistors, random_levels
                             after endpoint correction                                              own row, missed)
@@ -198,8 +203,11 @@ Comparator noise            estimate from .noise, part    0.077      0.083 to   
                             trials
 Input time constant         worst of 0 to 16 uA           17.4       17.4 to    25.8       ns                          model (.ac)
                                                                      18.0
-Wake-up time                12 uA, to the first code      3.23       3.23       3.23       us      2 (missed)          transistors, wakeup
-                            within 1 LSB
+Wake-up time                12 uA, to the first code      at least   at least   at least   us      2 (missed)          transistors, wakeup
+                            within 1 LSB; a bound, as     3.23       3.23       3.23
+                            the run ends before it
+                            shows the codes settled
+                            (section 5.2)
 Power-down current          ff_hot, avdd 0.35 uA and                            4.76       uA      5                   transistors, routed
                             dvdd 4.41 uA                                                                               controller on dvdd
 Active current              tt, avdd and dvdd                        129.0                 uA      200                 transistors, routed

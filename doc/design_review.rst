@@ -557,3 +557,9 @@ the drawn ladder's extraction.
      - b4's on switch twice as wide; pedestal units at W 8, L 8.
      - make offset_draws (ea75e77): -2 to 1, -5 to 1, 0 to 1 LSB; ss_cold
        sample 21 still misses (listed).
+   * - R23
+     - Wake-up given as a settled time though the run ends first.
+     - minor
+     - Given as at least 3.23 us.
+     - wakeup (CI run, ea75e77): last code 0, 2 and 5 LSB off at tt,
+       ss_cold and ff_hot.

@@ -89,7 +89,7 @@ row of the project's own configuration (signoff/dahlix.toml).
 | offset, 8 samples | 4 LSB | 0 to 1 | -2 to 1 | 0 to 1 | transistors | met |
 | gain_error, 8 samples | 8 LSB | 0 to 3.4 | 0 to 2.3 | 0 to 3.4 | transistors | met |
 | random_levels | 1.5 LSB | 2.51 | 2.00 | 2.74 | transistors | open |
-| wakeup | 2 us | 3.23 | 3.23 | 3.23 | transistors | open |
+| wakeup | 2 us | at least 3.23 | at least 3.23 | at least 3.23 | transistors | open; a bound, as the run ends before it shows the codes settled |
 | pd_current | 5 uA | | | 4.76 (avdd 0.35, dvdd 4.41) | transistors, routed controller | met |
 | active_current | 200 uA | 129.0 | | | transistors, routed controller | met |
 | input_loop_stability | 45 deg | 61.6 | 69.4 | 58.1 | transistors | met |
@@ -113,7 +113,9 @@ lies 1 to 2 codes below the transistors' from 104 LSB up at ff_hot. The
 model draws the noise at isum during the trials from a .noise run of the
 core; the mirror's source resistors and the pedestal line's filter keep
 SNDR above 44 dB with it (design notes, section 12), while the wake-up
-reads 3.23 us at every corner. Over 24 mismatch draws a corner (`make
+reads at least 3.23 us at every corner: the wakeup testbench stores its last
+code 3.23 us after the release, still 2 and 5 LSB off at ss_cold and ff_hot,
+and within 1 LSB at tt with no later code to show that it stays. Over 24 mismatch draws a corner (`make
 offset_draws`, design notes section 13) one draw at ss_cold still reads an
 offset of -5 LSB; it is listed in signoff/pending.
 signoff/pending gives the reason and the attempts for every
