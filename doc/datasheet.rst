@@ -125,11 +125,15 @@ The wake-up time is the time from the release to the first code after which
 every code stays within 1 LSB of the settled code, with 12 uA at the input.
 Its figures are in section 6. The first codes after a release still carry
 the ladder's gate line settling, which was parked at avdd in power-down.
-The wakeup testbench stores its last code 3.23 us after the release. In the
-clean-clone CI run of commit ea75e77 that code is still 2 and 5 LSB from the
-settled code at ss_cold and ff_hot; at tt it is within 1 LSB, but no later
-code shows that it stays there. The figures of section 6 are therefore lower
-bounds.
+The wakeup testbench stores its last code 3.23 us after the release, and
+takes the median of the three codes before power-down as the settled code.
+In the clean-clone CI run of commit ea75e77 that last code is still 2 and 5
+LSB from it at ss_cold and ff_hot; at tt it is within 1 LSB, but no later
+code shows that it stays there. The codes before power-down still fall as
+well (200, 195 and 193 at tt in the clean-clone CI run of commit c471deb),
+so the median is not a settled code either. In that run the code 2.73 us
+after the release is 7 to 8 LSB above the last code before power-down at
+every corner, so the figures of section 6 are lower bounds.
 
 5.3 Power-up
 ------------

@@ -561,5 +561,5 @@ the drawn ladder's extraction.
      - Wake-up given as a settled time though the run ends first.
      - minor
      - Given as at least 3.23 us.
-     - wakeup (CI run, ea75e77): last code 0, 2 and 5 LSB off at tt,
-       ss_cold and ff_hot.
+     - wakeup (CI run, ea75e77): last code 0, 2 and 5 LSB from the median
+       before power-down at tt, ss_cold and ff_hot.

@@ -114,8 +114,9 @@ model draws the noise at isum during the trials from a .noise run of the
 core; the mirror's source resistors and the pedestal line's filter keep
 SNDR above 44 dB with it (design notes, section 12), while the wake-up
 reads at least 3.23 us at every corner: the wakeup testbench stores its last
-code 3.23 us after the release, still 2 and 5 LSB off at ss_cold and ff_hot,
-and within 1 LSB at tt with no later code to show that it stays. Over 24
+code 3.23 us after the release, still 2 and 5 LSB off the median of the
+codes before power-down at ss_cold and ff_hot, and within 1 LSB at tt with no
+later code to show that it stays. Over 24
 mismatch draws a corner (`make offset_draws`, design notes section 13) one
 draw at ss_cold still reads an offset of -5 LSB; it is listed in
 signoff/pending.
